@@ -1,0 +1,40 @@
+VCO start-up from an EN edge
+.param band=1 vtune=1.2 inoise=1u
+.include cells/vco_top.sp
+
+* supply and bench pins
+VCC VCC 0 {vdd}
+IREF VCC IREF 100u
+RREF VCC IREF 1meg
+VEN ENS 0 dc {vlogic} pulse(0 {vlogic} 5n 100p 100p 1 2)
+REN ENS EN 1k
+VBAND BANDS 0 {band*vlogic}
+RBAND BANDS BAND 1k
+VTUNES VTUNES 0 {vtune}
+RTUNE VTUNES VTUNE 1k
+
+* device under test and quadrupler load
+XVCO VCC 0 IREF EN BAND VTUNE OUTP OUTN vco_top
+CLOADP OUTP 0 50f
+CLOADN OUTN 0 50f
+RLOAD OUTP OUTN 1k
+
+* tank noise, sized below from .noise, 10 ps samples
+INOISE xvco.tankp xvco.tankn dc 0 ac 1 trrandom(2 10p 30n {inoise} 0)
+
+.option method=trap reltol=1e-3
+.control
+* size the tank noise from the enabled operating point
+op
+noise v(xvco.tankp, xvco.tankn) INOISE lin 3 19e9 21e9
+setplot noise1
+let density = mean(inoise_spectrum)
+let sd = density * sqrt(1 / (2 * 10e-12))
+echo "noise: tank current density $&density A/rtHz, sample sd $&sd A"
+alterparam inoise = $&sd
+reset
+save v(xvco.tankp) v(xvco.tankn)
+tran 1p 150n 0 1p
+write startup.raw v(xvco.tankp) v(xvco.tankn)
+.endc
+.end

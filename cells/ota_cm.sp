@@ -1,0 +1,52 @@
+* Common-mode loop amplifier
+.subckt ota_cm INP INN OUT IBIAS VCC VSS
+
+* bias reference
+XRLIFT IBIAS REF VSS rppd w=1u l=11u         ; 3 kohm lifts the pin 0.3 V above the mirror base
+XQREF REF REF REFE VSS npn13G2 Nx=5         ; 100 uA at 20 uA per unit
+XRREF REFE VSS VSS rppd w=2u l=9u           ; 1.2 kohm, 0.12 V degeneration
+
+* pmos reference branch
+XQMIR CASM REF MIRE VSS npn13G2 Nx=1        ; 20 uA, same density as the reference
+XRMIR MIRE VSS VSS rppd w=1u l=22.8u        ; 6 kohm, 0.12 V degeneration
+XMCASM PREF IBIAS CASM VSS sg13_hv_nmos w=40u l=0.5u   ; gate on the pin keeps QMIR under 0.6 V V_CE
+XMPREF PREF PREF VCC VCC sg13_hv_pmos w=20u l=1u       ; 20 uA diode
+
+* cascode gate
+XMGATE GATE PREF VCC VCC sg13_hv_pmos w=10u l=1u       ; 10 uA, runs short of headroom only at 2.375 V
+XMGDIO GATE GATE GATES VSS sg13_hv_nmos w=4u l=0.5u    ; density of the cascodes
+XQGDIO GATES GATES GATEE VSS npn13G2 Nx=1             ; V_BE part of the collector level
+XRGATE GATEE VSS VSS rppd w=0.5u l=119u               ; 62 kohm, collectors near 1.35 V
+
+* strongly degenerated input pair
+XQINP COLP INP EMP VSS npn13G2 Nx=1         ; 50 uA per side
+XQINN COLN INN EMN VSS npn13G2 Nx=1         ; matched to XQINP
+XREP EMP TAILN VSS rppd w=1u l=9.3u         ; 2.5 kohm, 0.3 V of input per 50 uA
+XREN EMN TAILN VSS rppd w=1u l=9.3u         ; matched to XREP
+XMCTAIL TAILN IBIAS TAILC VSS sg13_hv_nmos w=40u l=0.5u   ; gate on the pin, shields the tail while disabled
+XQTAIL TAILC REF TAILE VSS npn13G2 Nx=5     ; 100 uA tail, same density as the reference
+XRTAIL TAILE VSS VSS rppd w=2u l=9u         ; 1.2 kohm, 0.12 V degeneration
+
+* cascodes
+XMCASP LOADP GATE COLP VSS sg13_hv_nmos w=20u l=0.5u   ; holds the pair collectors near 1.35 V
+XMCASN LOADN GATE COLN VSS sg13_hv_nmos w=20u l=0.5u   ; matched to XMCASP
+
+* diode loads
+XMLDP LOADP LOADP VCC VCC sg13_hv_pmos w=96u l=0.6u    ; 50 uA diode, low V_dsat for the output
+XMLDN LOADN LOADN VCC VCC sg13_hv_pmos w=96u l=0.6u    ; matched to XMLDP
+
+* output mirrors
+XMOUTP OUT LOADP VCC VCC sg13_hv_pmos w=192u l=0.6u   ; pull-up, ratio 2, reaches VCC - 0.05 V at 30 uA
+XMCOPN DOWN LOADN VCC VCC sg13_hv_pmos w=96u l=0.6u    ; ratio 1 copy
+XMDDIO DOWN DOWN VSS VSS sg13_hv_nmos w=4u l=1u        ; pull-down diode
+XMOUTN OUTC DOWN VSS VSS sg13_hv_nmos w=8u l=1u        ; pull-down, ratio 2
+XMOUTC OUT GATE OUTC VSS sg13_hv_nmos w=40u l=0.5u     ; cascode raises the output resistance
+
+* output held near 0.75 VCC while disabled
+* With IBIAS off nothing else defines SC, and the followers would see 2 V across them at no current.
+XRKEEPUP VCC OUT VSS rhigh w=0.5u l=55u     ; 150 kohm, with XRKEEPDN about 6 uA
+XRKEEPDN OUT VSS VSS rhigh w=0.5u l=165u    ; 450 kohm, 112 kohm against the 40 dB output
+
+* compensation
+XCC OUT VSS cap_cmim w=34u l=34u            ; 1.73 pF, 35 MHz loop at ss_cold
+.ends ota_cm

@@ -1,0 +1,63 @@
+* Tail loop amplifier
+.subckt ota_tail INP INN OUT IBIAS VCC VSS
+
+* bias reference
+XRLIFT IBIAS REF VSS rppd w=1u l=11u         ; 3 kohm lifts the pin 0.3 V above the mirror base
+XQREF REF REF REFE VSS npn13G2 Nx=5         ; 100 uA at 20 uA per unit
+XRREF REFE VSS VSS rppd w=2u l=9u           ; 1.2 kohm, 0.12 V degeneration
+
+* pmos reference branch
+XQMIR CASM REF MIRE VSS npn13G2 Nx=1        ; 20 uA, same density as the reference
+XRMIR MIRE VSS VSS rppd w=1u l=22.8u        ; 6 kohm, 0.12 V degeneration
+XMCASM PREF IBIAS CASM VSS sg13_hv_nmos w=40u l=0.5u   ; gate on the pin keeps QMIR under 0.6 V V_CE
+XMPREF PREF PREF VCC VCC sg13_hv_pmos w=20u l=1u       ; 20 uA diode
+
+* cascode gate
+XMGATE GATE PREF VCC VCC sg13_hv_pmos w=10u l=1u       ; 10 uA
+XMGDIO GATE GATE GATES VSS sg13_hv_nmos w=10u l=0.5u   ; density of the cascodes
+XQGDIO GATES GATES GATEE VSS npn13G2 Nx=1             ; V_BE tracks the pair
+XRGATE GATEE VSS VSS rppd w=0.5u l=91u                ; 47 kohm, cascode sources near 1.2 V
+
+* level shift, inputs see gates only
+XMSRCP SHIFTP PREF VCC VCC sg13_hv_pmos w=10u l=1u     ; 10 uA
+XMSRCN SHIFTN PREF VCC VCC sg13_hv_pmos w=10u l=1u     ; matched to XMSRCP
+XMFOLP VSS INP SHIFTP SHIFTP sg13_hv_pmos w=10u l=0.5u ; shift near 0.8 V
+XMFOLN VSS INN SHIFTN SHIFTN sg13_hv_pmos w=10u l=0.5u ; matched to XMFOLP
+
+* degenerated input pair
+XQINP COLP SHIFTP EMP VSS npn13G2 Nx=1      ; 10 uA per side
+XQINN COLN SHIFTN EMN VSS npn13G2 Nx=1      ; matched to XQINP
+XREP EMP TAILN VSS rppd w=1u l=4u           ; 1.1 kohm, gm 0.27 mS with 2.6 kohm of r_e
+XREN EMN TAILN VSS rppd w=1u l=4u           ; matched to XREP
+XQTAIL TAILN REF TAILE VSS npn13G2 Nx=1     ; 20 uA tail sets the current limit
+XRTAIL TAILE VSS VSS rppd w=1u l=22.8u      ; 6 kohm, 0.12 V degeneration
+
+* cascodes
+XMCASP LOADP GATE COLP VSS sg13_hv_nmos w=10u l=0.5u   ; holds the pair collectors near 1.2 V
+XMCASN LOADN GATE COLN VSS sg13_hv_nmos w=10u l=0.5u   ; matched to XMCASP
+
+* diode loads
+XMLDP LOADP LOADP VCC VCC sg13_hv_pmos w=8u l=0.5u     ; 10 uA diode, low V_dsat for the output
+XMLDN LOADN LOADN VCC VCC sg13_hv_pmos w=8u l=0.5u     ; matched to XMLDP
+
+* output mirrors
+XMOUTP OUT LOADP VCC VCC sg13_hv_pmos w=8u l=0.5u      ; pull-up, ratio 1
+XMCOPN DOWN LOADN VCC VCC sg13_hv_pmos w=8u l=0.5u     ; ratio 1 copy
+XMDDIO DOWN DOWN VSS VSS sg13_hv_nmos w=1u l=2u        ; pull-down diode, high V_GS eases the copy V_DS
+XMOUTN OUT DOWN VSS VSS sg13_hv_nmos w=1u l=2u         ; pull-down, ratio 1
+
+* output held low while disabled
+XMOFFUP OFFG VSS VCC VCC sg13_hv_pmos w=0.5u l=20u     ; about 1 uA weak pull-up
+XMOFFDN OFFG IBIAS VSS VSS sg13_hv_nmos w=1u l=1u      ; pin above 1 V overrides the pull-up
+XMOFF OUT OFFG VSS VSS sg13_hv_nmos w=1u l=1u          ; clamps OUT to VSS with IBIAS off
+
+* start-up floor near 0.9 V while enabled
+XMFSRC FLOORG PREF VCC VCC sg13_hv_pmos w=5u l=1u      ; 5 uA
+XMFREP FLOORG FLOORG FLOORS VSS sg13_hv_nmos w=1u l=0.5u   ; replica of XMFLOOR at a quarter size
+XQFREP FLOORS FLOORS FLOORE VSS npn13G2 Nx=1          ; V_BE part of the floor
+XRFLOOR FLOORE VSS VSS rppd w=0.5u l=123u            ; 64 kohm, floor 0.1 to 0.2 V under the mirror onset
+XMFLOOR VCC FLOORG OUT VSS sg13_hv_nmos w=4u l=0.5u    ; sources 20 uA at the floor, nA above 1.2 V
+
+* compensation
+XCC OUT VSS cap_cmim w=36u l=36u            ; 1.94 pF, 20 MHz loop and 10 mV/ns slew
+.ends ota_tail
