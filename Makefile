@@ -9,18 +9,18 @@ CONFIG := signoff/vco.toml
 all: test
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 vce:
 	$(PYTHON) -m vco.npnlist
 
-test:
+test: setup
 	$(PYTHON) -m vco.npnlist --check
 	$(PYTHON) -m pytest -v tests
 
 # main job: the tune bench at the typical corner in both bands
 run:
-	$(PYTHON) -m vco.mainjob
+	$(SIGNOFF) sim $(CONFIG) tune --corner tt --samples 0 --at band=0,1 --at vtune=1.2
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -1,12 +1,12 @@
 VCO start-up from an EN edge
-.param band=1 vtune=1.2 inoise=1u
+.param band=1 vtune=1.2 inoise=1u enop=1
 .include cells/vco_top.sp
 
 * supply and bench pins
 VCC VCC 0 {vdd}
 IREF VCC IREF 100u
 RREF VCC IREF 1meg
-VEN ENS 0 dc {vlogic} pulse(0 {vlogic} 5n 100p 100p 1 2)
+VEN ENS 0 pulse({vlogic*enop} {vlogic} 5n 100p 100p 1 2)
 REN ENS EN 1k
 VBAND BANDS 0 {band*vlogic}
 RBAND BANDS BAND 1k
@@ -32,6 +32,7 @@ let density = mean(inoise_spectrum)
 let sd = density * sqrt(1 / (2 * 10e-12))
 echo "noise: tank current density $&density A/rtHz, sample sd $&sd A"
 alterparam inoise = $&sd
+alterparam enop = 0
 reset
 save v(xvco.tankp) v(xvco.tankn)
 tran 1p 150n 0 1p

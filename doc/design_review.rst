@@ -1,0 +1,199 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the specification and the
+plan. Each row below is a failing case that was shown, its severity, the fix that the design carries
+or the reason for none, and the run that covers it. A second review of the plan added the cases
+S1 to S4. The runs named here are schematic runs at the typical corner unless a row says otherwise.
+Results of the corner runs follow in a later stage and are not claimed here.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - R_T spans about 1.8 times inside one band, so no fixed tail current keeps the amplitude between
+       0.6 and 0.82 V peak differential.
+     - serious
+     - The tail loop regulates the amplitude. ``ota_tail`` holds TAIL at VTAIL_REF through the tail
+       mirror, and TAIL is the peak of the base drive less the peak V_BE.
+     - ``tune`` rows ``amplitude`` and ``vce_peak`` at both bands and three VTUNE points.
+       Result: see *Runs at the typical corner*.
+   * - R2
+     - The third winding's 36 pH leakage magnifies its capacitance, so the plan's split puts both band
+       tops below their rows.
+     - serious
+     - Capacitance budgeted per winding. A 300 fF MIM across the primary sets the band centres,
+       because the third winding stops tuning near 700 fF (see ``doc/failures.md``).
+     - Transient frequency sweeps of the core with the coil and ``tune_net`` (scratch runs, ideal
+       bias) and the four band-edge rows of ``tune``. The .ac of coil, ``tune_net`` and the biased
+       core was not run.
+   * - R3
+     - Follower and sink of the buffer share one stack, so their peaks add past 1.6 V.
+     - serious
+     - Capacitive divider at the buffer input (gain about 0.82), 55 ohm collector rppd, 0.36 to
+       0.41 V of sink degeneration, and a switched rail so that no stack floats while IBIAS is off.
+     - ``vce_peak`` counts the buffer npns (``benches/vce.inc``).
+   * - R4
+     - With a beta-helper the IREF leg sits at two V_BE and loses current to the bench.
+     - serious
+     - The beta-helper is a thin-oxide nMOS, so the pin sits at 1.25 to 1.45 V with 1 kohm of rppd.
+     - Operating point listing every npn's V_CE (``opck`` runs below).
+   * - R5
+     - The followers' class-C shift at onset lifts V_CM faster than TAIL, so Q1 passes 1.6 V for a
+       few ns.
+     - serious
+     - ``ota_cm`` runs at 35 to 60 MHz, the tail current ramps at about 0.1 mA/ns, and VTAIL_REF was
+       raised to 0.23 VCC.
+     - ``vce_peak`` over the whole ``tune`` run from the EN edge.
+   * - R6
+     - With EN low IREF has no path and the pin rises above VCC.
+     - serious
+     - The IREF leg and the VB12 amplifier stay biased with EN low. EN gates only the mirrored
+       branches. ``ota_cm`` holds SC near 0.75 VCC through 600 kohm of rhigh while disabled, so the
+       followers never see 2 V at zero current.
+     - Operating point with EN low listing every npn's V_CE. MOS terminal voltages were not listed.
+   * - R7
+     - ``ota_cm`` has no headroom before oscillation at ss_cold, with SC 55 to 105 mV below VCC.
+     - moderate
+     - Level shift on the output side, PMOS pull-up and a cascoded hv nMOS pull-down. OUT reaches
+       VCC - 0.012 V with 30 uA sourced.
+     - Block bench of ``ota_cm`` (scratch), ``startup`` at ss_cold.
+   * - R8
+     - Loop settling, slewing and the class-C shift add to about 120 ns against 100.
+     - moderate
+     - ``ota_cm`` at 36 to 60 MHz. ``ota_tail`` holds its output a little under the mirror onset
+       while enabled, so the slow ramp starts at once.
+     - ``startup`` row at ss_cold.
+   * - R9
+     - The tank's odd mode near 55 to 62 GHz can meet the start-up condition.
+     - moderate
+     - None yet.
+     - ``tune`` prints ``spur_dbc``; the .ac of the core admittance was not run.
+   * - R10
+     - The TC filter had no block, and the tank nets shared names with the output pins.
+     - moderate
+     - ``tune_net`` holds the TC divider and filter. The tank nets are TANKP and TANKN.
+     - ``tune`` prints V(TC) and measures ``out_amp_v`` at the buffer outputs.
+   * - R11
+     - With source and drain on VTUNE the C-V transition sits high in the VTUNE range.
+     - moderate
+     - TC sits at 0.87 VCC, which puts the transition between 1.2 and 1.7 V. Varactors use
+       ``rfmode=1``.
+     - .ac of ``tune_net`` at tt over VTUNE (scratch) and the band-edge rows.
+   * - R12
+     - CI time, and a layout fault that a models configuration cannot run.
+     - moderate
+     - Layout is not drawn yet, so there is no layout fault. ``.ci/run`` prints its elapsed time.
+     - ``.ci/run``.
+   * - R13
+     - A fixed VB12 puts Q1 over 1.6 V at every onset.
+     - serious
+     - Ramp of about 0.1 mA/ns from ``ota_tail``'s current limit into 1.94 pF, tune runs from an EN
+       edge.
+     - ``vce_peak`` over the whole ``tune`` run.
+   * - R14
+     - No fixed clamp both regulates ss_hot and bounds the ff_cold overshoot.
+     - serious
+     - The ceiling is now about 6.5 mA, above the plan's 5 mA, because the hv varactors lower R_T
+       (see ``doc/failures.md``). The ramp bounds the overshoot.
+     - The tail current peak during start-up was not measured.
+   * - R15
+     - The amplitude loop has a stable off state.
+     - serious
+     - A 73 uA floor sink on TAIL, enabled with EN. ``ota_tail``'s inputs see only gates, so no
+       level-shift current offsets the floor.
+     - Operating points from ``.nodeset`` TAIL at 0 V and 0.8 V.
+   * - R16
+     - The set point moves one for one with the peak V_BE.
+     - serious
+     - VB12 = VTAIL_REF + x V_BE(replica), with the replica fed at the tail current over 16 and
+       x = 0.85 from an rppd ratio.
+     - The 10 mV step of VTAIL_REF was not run.
+   * - R17
+     - The loops bench does not fit in 3 CPU-min.
+     - moderate
+     - One deck, two runs of 197 ns, high band at VTUNE = 2.2 V.
+     - CPU time recorded in ``README.md``.
+   * - S1
+     - Phase noise is judged only at the VTUNE ends, where the tuning slope is lowest.
+     - moderate
+     - Project row ``phase_noise_mid`` at VTUNE = 1.2 V, both bands, every corner.
+     - Pending until the model and ``pnoise`` exist.
+   * - S2
+     - The level-shift current of ``ota_tail`` can cancel the TAIL floor.
+     - moderate
+     - ``ota_tail`` shifts its inputs with PMOS source followers, so INN draws no current.
+     - Block bench of ``ota_tail`` (INN current 0 at DC over 0.2 to 0.9 V). The start-up run from
+       TAIL above VTAIL_REF is not built.
+   * - S3
+     - A squegging VCO passes every locked row.
+     - moderate
+     - Project row ``spur`` limits ``spur_dbc`` to -50 dBc at every tune point and corner.
+     - ``tune`` row ``spur``.
+   * - S4
+     - The tail loop's ramp, bandwidth and linear range contradict each other.
+     - moderate
+     - ``ota_tail`` has its own figures: about 0.26 mS, +-20 uA limit at about 75 mV of error,
+       1.94 pF, 20 MHz loop. ``ota_cm`` keeps 0.6 V of linear range and 36 MHz or more.
+     - Block benches (scratch), ``loops``.
+
+Runs at the typical corner
+--------------------------
+
+Each figure is from a schematic run at tt (2.5 V, 27 C). The ``tune`` figures come from
+``signoff run signoff/vco.toml``; the operating points come from the ``op`` of the whole VCO with the
+bench pins of ``benches/tune.sp`` and the V_CE list of ``benches/vce.inc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - #
+     - Run
+     - Figure
+     - State
+   * - R1
+     - ``tune``, tank amplitude, low band at VTUNE 0.2 / 1.2 / 2.2 V and high band at the same points
+     - 0.87 / 0.85 / 0.77 V and 0.72 / 0.74 / 0.68 V
+     - closed at tt, open at ss_hot (0.42 V)
+   * - R2
+     - ``tune`` frequencies, both bands, VTUNE 0.2 and 2.2 V (the .ac was not run)
+     - 17.03 to 19.55 GHz and 18.84 to 22.12 GHz
+     - closed at tt, open at the slow corners
+   * - R3
+     - ``tune``, ``vce_peak_v`` with the buffer npns counted
+     - buffer followers 1.41 V (low band) and 1.56 V (high band, squegging); Q3/Q4 at 1.70 V
+     - open in the high band
+   * - R4
+     - Operating point with EN high, every npn's V_CE
+     - did not converge at tt; 1.24 V worst at ss_cold and 1.15 V at ff_cold
+     - open at tt
+   * - R5, R13
+     - ``tune``, ``vce_peak_v`` over the whole run from the EN edge
+     - 1.56 to 1.62 V (low band), 1.63 to 1.70 V (high band)
+     - open
+   * - R6
+     - Operating point with EN low, every npn's V_CE
+     - 1.10 V worst; SC 1.87 V, TAIL 0.77 V, IREF pin 1.29 V
+     - closed for the npns; MOS terminal voltages not listed
+   * - R14
+     - Peak tail current during start-up
+     - not measured
+     - open
+   * - R15
+     - Operating points from ``.nodeset`` TAIL at 0 V and 0.8 V
+     - same state (TAIL 0.381 V) from both at ss_cold; no convergence at tt
+     - closed at ss_cold, open at tt
+   * - R16
+     - 10 mV step of VTAIL_REF
+     - not run
+     - open
