@@ -53,7 +53,8 @@ states on extracted transistors are judged on schematics for now (see `signoff/p
 ## Results
 
 Every figure below is from a schematic transient of the whole VCO (`benches/tune.sp`) at the typical
-corner (tt, 2.5 V, 27 C), run by `signoff run signoff/vco.toml`. No figure comes from an extracted
+corner (tt, 2.5 V, 27 C), from the tune runs of one `signoff run signoff/vco.toml` on this
+machine, which was stopped while its loops runs were still going. No figure comes from an extracted
 layout or from the model yet. The corner figures and every unmet row are in `signoff/pending` and in
 the table that signoff prints.
 
@@ -67,13 +68,15 @@ the table that signoff prints.
 | Peak npn V_CE over the run, worst VTUNE | at most 1.6 V | 1.62 V | 1.70 V | no |
 | Strongest spur, worst VTUNE (project row) | at most -50 dBc | -42.6 dBc | -6.5 dBc | no |
 | Power, worst VTUNE | at most 60 mW | 39.4 mW | 35.0 mW | yes |
-| Start-up, tail and common-mode loop margins | 100 ns, 55 deg | no figure yet | no figure yet | no |
+| Start-up at ss_cold, VTUNE = 2.2 V (see below) | at most 100 ns | 110.4 ns | not run outside CI | no, at ss_cold |
+| Tail and common-mode loop margins | at least 55 deg | | no settled loop (squegging) | no |
 | Phase noise and model agreement | -106 dBc/Hz, 1.5 % | model not built | model not built | no |
 
 Over the four extreme corners the band tops reach only 18.90 GHz (low band) and 21.37 GHz
 (high band) at the slow corners, the low band at ss_hot holds only 0.42 V of tank amplitude and
 0.33 V at the load, and the high band squegs. `signoff/pending` lists each of these with its worst
-figure.
+figure. The start-up figure is from `signoff sim signoff/vco.toml startup --corner ss_cold` at one of
+the row's four points, a schematic run.
 
 ## Set-up and use
 
@@ -104,10 +107,11 @@ switched on 30 ns into the run. Its samples are breakpoints, and in the first 15
 edge they made the solver stop on the enabling OTA. The tail current cannot reach the start-up
 threshold (1 to 1.5 mA at tt) before 30 ns, so the delay does not hide a start-up.
 
-Measured CPU time of one run, one ngspice thread, on this machine: `tune` (150 ns) 250 to 280 s,
-`startup` (150 ns) about the same, `loops` (two runs of 197 ns) about 12 min. The plan's budgets of
-2.5, 3 and 4 CPU-min are not met. The 99 PSP MOS devices of the bias, OTA and buffer blocks take most
-of the time.
+Measured CPU time of one run, one ngspice thread, on this machine with four runs sharing it:
+`tune` (150 ns) 250 to 280 s. In the full sign-off run with eight runs sharing the machine, one
+`loops` run (two windows of 197 ns) did not finish within 20 minutes, so its time-out is now 45.
+The plan's budgets of 2.5 CPU-min for `tune` and 4 for `loops` are not met, and `signoff/pending`
+lists that. The 99 PSP MOS devices of the bias, OTA and buffer blocks take most of the time.
 
 ## Layout
 
