@@ -46,7 +46,7 @@ Findings
      - With a beta-helper the IREF leg sits at two V_BE and loses current to the bench.
      - serious
      - The beta-helper is a thin-oxide nMOS, so the pin sits at 1.25 to 1.45 V with 1 kohm of rppd.
-     - Operating point listing every npn's V_CE (``opck`` runs below).
+     - Operating point listing every npn's V_CE (see *Runs at the typical corner*).
    * - R5
      - The followers' class-C shift at onset lifts V_CM faster than TAIL, so Q1 passes 1.6 V for a
        few ns.

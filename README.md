@@ -97,7 +97,7 @@ own elapsed time.
 
 ## Simulation notes
 
-The benches run ngspice with `method=trap reltol=1e-3` and a 2 ps step limit. In a scratch run of the
+The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit in `tune` and `loops` and 1 ps in `startup`. In a scratch run of the
 core with ideal bias, these settings read the frequency 0.5% low and the amplitude 3.6% low against a
 0.25 ps gear run. Gear at `reltol=1e-4` read 0.5% and 5% low and stopped with "timestep too small"
 in the whole VCO, and gear at `reltol=1e-3` read 1.5% and 13% low.

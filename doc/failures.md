@@ -37,3 +37,7 @@ The whole VCO stopped with "timestep too small" on an npn of `ota_tail` 7 to 9 n
 ## High band squegs at VTUNE = 2.2 V
 
 In the high band at VTUNE = 2.2 V the envelope still swings between 0.17 and 1.2 V at about 1 GHz (whole VCO, tt). With an ideal tail current source the same core is steady, and neither C_tail down to 75 fF nor R_bias down to 250 ohm removes it with the real tail mirror. The cause is not found yet. The `spur` row and the loops rows are pending on it.
+
+## Start-up bench began enabled
+
+The first full sign-off run gave no start-up figure. The bench gave the EN source a DC value for the `.noise` operating point, and ngspice then used that DC value for the transient's initial point too, so the run started with EN already high and no EN edge. The EN source now takes its initial level from a parameter that is high for the `.noise` run and low for the transient. A rerun at ss_cold, low band, VTUNE = 2.2 V (`signoff sim`, schematic) gave t90 = 110.4 ns.
