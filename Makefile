@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vco.toml
 
-.PHONY: all setup test vce run signoff corners clean
+.PHONY: all setup test vce run signoff corners gds extracted crossings clean
 
 all: test
 
@@ -24,6 +24,27 @@ run:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn blocks, from their KLayout scripts
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUTS := vco_core tune_net
+
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/$*.py $@
+
+# tune_net's extraction with its varactors as multi-finger devices, for the whole-VCO benches
+# The extraction lists each of the 635 fingers as a device, which triples a tune run's CPU time.
+extracted: gds
+	$(SIGNOFF) extract signoff/tune_net.toml tune_net
+	$(PYTHON) -m vco.merge_extracted tune_net build/extracted/tune_net.spice cells/tune_net.sp build/extracted/tune_net.merged.spice
+
+# block benches at the crossings of supply, temperature and process, outside CI
+crossings: gds
+	$(PYTHON) -m vco.crossings
 
 clean:
 	rm -rf build .pytest_cache

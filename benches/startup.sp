@@ -1,5 +1,5 @@
 VCO start-up from an EN edge
-.param band=1 vtune=1.2 inoise=1u enop=1
+.param band=1 vtune=1.2 inoise=1u enop=1 tnoise=15n hold=0
 .include cells/vco_top.sp
 
 * supply and bench pins
@@ -19,8 +19,14 @@ CLOADP OUTP 0 50f
 CLOADN OUTN 0 50f
 RLOAD OUTP OUTN 1k
 
-* tank noise, sized below from .noise, 10 ps samples
-INOISE xvco.tankp xvco.tankn dc 0 ac 1 trrandom(2 10p 30n {inoise} 0)
+* tank noise, sized below from .noise, 10 ps samples from 10 ns after the EN edge
+INOISE xvco.tankp xvco.tankn dc 0 ac 1 trrandom(2 10p {tnoise} {inoise} 0)
+
+* optional hold of TAIL at 0.8 V, above VTAIL_REF, released at the EN edge
+VHOLD HOLDS 0 0.8
+VHOLDCONTROL HOLDCONTROL 0 pwl(0 {hold*(1-enop)} 5n {hold*(1-enop)} 5.1n 0)
+SHOLD xvco.tail HOLDS HOLDCONTROL 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .option method=trap reltol=1e-3
 .control

@@ -1,5 +1,5 @@
 VCO tuning run from an EN edge
-.param band=1 vtune=1.2 inoise=9u
+.param band=1 vtune=1.2 inoise=9u tnoise=15n
 .include cells/vco_top.sp
 
 * supply and bench pins
@@ -19,27 +19,37 @@ CLOADP OUTP 0 50f
 CLOADN OUTN 0 50f
 RLOAD OUTP OUTN 1k
 
-* tank noise to start the oscillation, 10 ps samples from 30 ns
-* Sized as in the startup bench's .noise run: about 40 pA/rtHz across the tank at 20 GHz.
-INOISE xvco.tankp xvco.tankn dc 0 trrandom(2 10p 30n {inoise} 0)
+* tank noise to start the oscillation, 10 ps samples
+* Sized as in the startup bench's .noise run: about 40 pA/rtHz across the tank at 20 GHz. It starts
+* 10 ns after the EN edge, when the tail current begins its ramp, well before the start-up threshold.
+INOISE xvco.tankp xvco.tankn dc 0 trrandom(2 10p {tnoise} {inoise} 0)
 
 .option method=trap reltol=1e-3
+.include benches/tail.inc
 .control
 save v(xvco.tankp) v(xvco.tankn) v(outp) v(outn) v(iref) i(vcc) all
-tran 2p 150n 0 2p
+tran 2p 110n 0 2p
 
-* supply power while settled
-meas tran icc avg i(vcc) from=110n to=150n
-meas tran vsupply avg v(vcc) from=110n to=150n
-meas tran viref avg v(iref) from=110n to=150n
+* settled window, the last 30 ns
+let window_start = 80n
+let window_stop = 110n
+meas tran icc avg i(vcc) from=$&window_start to=$&window_stop
+meas tran vsupply avg v(vcc) from=$&window_start to=$&window_stop
+meas tran viref avg v(iref) from=$&window_start to=$&window_stop
 let iref_pin = 100u + (vsupply - viref) / 1meg
 let power = ((-icc - iref_pin) * vsupply + viref * iref_pin) * 1000
 echo "power_mw = $&power"
-meas tran vtc_avg avg v(xvco.tc) from=110n to=150n
-meas tran vtail_avg avg v(xvco.tail) from=110n to=150n
-meas tran vcm_avg avg v(xvco.pc) from=110n to=150n
+
+* bias nodes while settled
+meas tran vtc_avg avg v(xvco.tc) from=$&window_start to=$&window_stop
+meas tran vtail_avg avg v(xvco.tail) from=$&window_start to=$&window_stop
+meas tran vcm_avg avg v(xvco.pc) from=$&window_start to=$&window_stop
+meas tran vmirror_avg avg v(xvco.mirror) from=$&window_start to=$&window_stop
 echo "bias: tc $&vtc_avg tail $&vtail_avg pc $&vcm_avg"
-write tune.raw v(xvco.tankp) v(xvco.tankn) v(outp) v(outn)
+echo "mirror_v = $&vmirror_avg"
+
+* tank, load and bias nodes for the extractor and for reading
+write tune.raw v(xvco.tankp) v(xvco.tankn) v(outp) v(outn) v(xvco.tail) v(xvco.xbias.tail_base) v(xvco.mirror) v(xvco.sc) v(xvco.vb12)
 .endc
 .include benches/vce.inc
 .end

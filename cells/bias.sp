@@ -28,61 +28,33 @@ XMO3 IBUF PMOS_BIAS VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 100 uA, four units
 
 * floor sink
 XMFP FLOOR_GATE PMOS_BIAS VCC VCC sg13_hv_pmos w=5u l=0.5u ; 12.5 uA, half a unit
-XMFD FLOOR_GATE FLOOR_GATE VSS VSS sg13_hv_nmos w=10u l=2u ; floor reference diode, one sixth of the sink
-XMFL TAIL FLOOR_GATE VSS VSS sg13_hv_nmos w=60u l=2u ng=6 ; 75 uA, long channel, saturated from 0.2 V
+XQFD FLOOR_GATE FLOOR_GATE FLOOR_REF_EMITTER VSS npn13G2 Nx=1 ; floor reference diode, one sixth of the sink
+XRFD FLOOR_REF_EMITTER VSS VSS rppd w=0.5u l=22.5u ; 11.7 kohm, 0.146 V matches the sink drop plus its density step
+XQFL TAIL FLOOR_GATE FLOOR_EMITTER VSS npn13G2 Nx=1 ; 75 uA, npn adds a few fF to TAIL
+XRFL FLOOR_EMITTER VSS VSS rppd w=1u l=4.9u ; 1.33 kohm, 0.1 V, saturated from 0.3 V
 
 * mirror input
 XMS INPUT_DRAIN PMOS_BIAS VCC VCC sg13_hv_pmos w=14u l=0.5u ng=2 ; 35 uA standing current, onset just above the OTA floor
-XMV INPUT_DRAIN MIRROR INPUT_SOURCE VSS sg13_hv_nmos w=20u l=0.45u ng=2 ; MIRROR input, no gate current, wide for gm
+XMV INPUT_DRAIN MIRROR INPUT_SOURCE VSS sg13_hv_nmos w=5u l=0.45u ; MIRROR input, no gate current, narrow drain keeps the input pole high
 XRV INPUT_SOURCE INPUT_SWITCH VSS rppd w=0.5u l=18.6u ; 9.6 kohm, 10 mS after the 128 gain
 XMSWV INPUT_SWITCH EN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 ; enable switch, thick oxide for the off state
 
 * fold and ceiling
 XMP1 FOLD_GATE FOLD_GATE VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 ; fold diode, tail over 128
-XMLIM INPUT_DRAIN LIMIT_GATE FOLD_GATE FOLD_GATE sg13_hv_pmos w=40u l=0.45u ng=4 ; saturates at 55 uA, the ceiling
-XMP2 MIRROR_INPUT FOLD_GATE VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 ; tail over 64
+XMLIM INPUT_DRAIN LIMIT_GATE FOLD_GATE FOLD_GATE sg13_hv_pmos w=20u l=0.45u ng=2 ; saturates at 55 uA, the ceiling, small for the input pole
+XMP2 MIRROR_INPUT FOLD_GATE VCC VCC sg13_hv_pmos w=80u l=0.45u ng=8 ; tail over 32, small gate load keeps the fold pole high
 XMP3 REPLICA FOLD_GATE VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 ; tail over 16
 
 * ceiling reference
 XMR1 LIMIT_REPLICA LIMIT_REPLICA VCC VCC sg13_hv_pmos w=10u l=0.45u ; replica of the fold diode at 20 uA
-XMR2 LIMIT_GATE LIMIT_GATE LIMIT_REPLICA LIMIT_REPLICA sg13_hv_pmos w=20u l=0.45u ng=2 ; replica of the ceiling device
+XMR2 LIMIT_GATE LIMIT_GATE LIMIT_REPLICA LIMIT_REPLICA sg13_hv_pmos w=10u l=0.45u ; replica of the ceiling device at half size
 XMCL LIMIT_GATE IREF LIMIT_CASCODE VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; cascode keeps the npn VCE low
 XQL LIMIT_CASCODE NPN_BIAS LIMIT_EMITTER VSS npn13G2 Nx=1 ; 27 uA sets the ceiling
 XRL LIMIT_EMITTER LIMIT_SWITCH VSS rppd w=1u l=14.2u ; 3.7 kohm, 27 uA for a 7 mA ceiling
 XMSWL LIMIT_SWITCH EN VSS VSS sg13_lv_nmos w=10u l=0.13u ; enable switch, 2 mV drop
 
 * tail mirror
-XQD MIRROR_COLLECTOR TAIL_BASE MIRROR_EMITTER VSS npn13G2 Nx=1 ; tail reference, density of the outputs
-XQDD MIRROR_INPUT MIRROR_INPUT MIRROR_COLLECTOR VSS npn13G2 Nx=1 ; diode drop keeps the reference VCE low
-XRD MIRROR_EMITTER VSS VSS rppd w=1u l=5.3u ; 1.44 kohm, 8 times the unit leg
-XMH VCC MIRROR_INPUT TAIL_BASE VSS sg13_hv_nmos w=100u l=0.45u ng=10 ; beta helper, low gate drop
-XRTB TAIL_BASE VSS VSS rppd w=0.5u l=90u ; 46 kohm, helper bias about 20 uA
-XRMT MIRROR_INPUT TAIL_BASE VSS rppd w=0.5u l=590.6u ; 300 kohm defines the mirror at zero current
-XCM MIRROR_INPUT VSS cap_cmim w=14u l=14u ; 0.3 pF, damps the helper loop at enable
-XQT1 TAIL TAIL_BASE TAIL_EMITTER1 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT1 TAIL_EMITTER1 TAIL_SWITCH1 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT1 TAIL_SWITCH1 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT2 TAIL TAIL_BASE TAIL_EMITTER2 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT2 TAIL_EMITTER2 TAIL_SWITCH2 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT2 TAIL_SWITCH2 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT3 TAIL TAIL_BASE TAIL_EMITTER3 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT3 TAIL_EMITTER3 TAIL_SWITCH3 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT3 TAIL_SWITCH3 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT4 TAIL TAIL_BASE TAIL_EMITTER4 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT4 TAIL_EMITTER4 TAIL_SWITCH4 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT4 TAIL_SWITCH4 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT5 TAIL TAIL_BASE TAIL_EMITTER5 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT5 TAIL_EMITTER5 TAIL_SWITCH5 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT5 TAIL_SWITCH5 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT6 TAIL TAIL_BASE TAIL_EMITTER6 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT6 TAIL_EMITTER6 TAIL_SWITCH6 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT6 TAIL_SWITCH6 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT7 TAIL TAIL_BASE TAIL_EMITTER7 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT7 TAIL_EMITTER7 TAIL_SWITCH7 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT7 TAIL_SWITCH7 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
-XQT8 TAIL TAIL_BASE TAIL_EMITTER8 VSS npn13G2 Nx=8 ; 0.88 mA at the ceiling
-XRT8 TAIL_EMITTER8 TAIL_SWITCH8 VSS rppd w=3u l=1.47u ; 150 ohm, 0.13 V at 0.88 mA
-XMT8 TAIL_SWITCH8 EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 28 mV at 0.88 mA
+XMIR MIRROR_INPUT MIRROR_INPUT TAIL_BASE TAIL EN VCC VSS tail_mirror ; helper loop closed here, the bias_ac bench opens it
 
 * replica
 XMRF REPLICA STEADY_BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA floor
@@ -95,22 +67,9 @@ XRX2 X_TAP VSS VSS rppd w=0.5u l=137.6u ; 70 kohm, x = 0.85
 * sum of VTAIL_REF and x VBE
 XRS1 VTAIL_REF SUM VSS rppd w=0.5u l=255.7u ; 130 kohm plus the 19 kohm source
 XRS2 X_TAP SUM VSS rppd w=0.5u l=266.7u ; 138.7 kohm plus the 10.5 kohm source
-XRF1 VB12 FEEDBACK VSS rppd w=0.5u l=196.65u ; 100 kohm, gain of two
-XRF2 FEEDBACK VSS VSS rppd w=0.5u l=196.65u ; 100 kohm, 5 uA divider
-XCF1 VB12 FEEDBACK cap_cmim w=13u l=13u ; 0.25 pF, flat divider at high frequency
-XCF2 FEEDBACK VSS cap_cmim w=13u l=13u ; 0.25 pF, matches XCF1
 
 * VB12 amplifier
-XMAT AMP_TAIL STEADY_BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA, slew and bandwidth
-XMA1 AMP_MIRROR FEEDBACK AMP_TAIL AMP_TAIL sg13_hv_pmos w=20u l=2u ng=2 ; input pair, long for gain
-XMA2 AMP_OUT SUM AMP_TAIL AMP_TAIL sg13_hv_pmos w=20u l=2u ng=2 ; input pair, long for gain
-XMA3 AMP_MIRROR AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for gain
-XMA4 AMP_OUT AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for gain
-XMA5 VB12 AMP_OUT VSS VSS sg13_hv_nmos w=40u l=2u ng=4 ; output sink, wide for a fast second pole
-XMA6 VB12 STEADY_BIAS VCC VCC sg13_hv_pmos w=30u l=0.5u ng=3 ; 75 uA output source
-XRZ AMP_OUT AMP_ZERO VSS rppd w=0.5u l=18.6u ; 9.6 kohm, zero in the left half plane
-XCC AMP_ZERO VB12 cap_cmim w=26u l=26u ; 1 pF Miller, 80 deg margin
-XCVB VB12 VSS cap_cmim w=36.5u l=36.5u ; 2 pF noise filter
+XAMP SUM FEEDBACK FEEDBACK VB12 STEADY_BIAS VCC VSS vb12_amp ; loop closed here, the bias_ac bench opens it
 
 * reference string
 XRC1 VCC VCM_REF VSS rppd w=0.5u l=99.37u ; 50.6 kohm, 20 uA string
@@ -119,3 +78,48 @@ XRC3 VTAIL_REF VSS VSS rppd w=0.5u l=58.1u ; 30.2 kohm, 0.23 of VCC keeps the ta
 XCT VTAIL_REF VSS cap_cmim w=36.5u l=36.5u ; 2 pF, 38 ns
 XCCM VCM_REF VSS cap_cmim w=26u l=26u ; 1 pF, 30 ns
 .ends bias
+
+* Tail mirror with its beta helper
+* REF_IN and HELPER_BASE are one net in the bias block.
+.subckt tail_mirror REF_IN HELPER_BASE TAIL_BASE TAIL EN VCC VSS
+XQD MIRROR_COLLECTOR TAIL_BASE MIRROR_EMITTER VSS npn13G2 Nx=1 ; tail reference, tail over 32 at half the output density
+XQDD REF_IN REF_IN MIRROR_COLLECTOR VSS npn13G2 Nx=1 ; diode drop keeps the reference VCE low
+XRD MIRROR_EMITTER VSS VSS rppd w=1.8u l=5.3u ; 0.8 kohm, 8 times the leg plus the 18 mV density step
+XQH HELPER_COLLECTOR HELPER_BASE TAIL_BASE VSS npn13G2 Nx=2 ; beta helper, npn gm holds the base to a few GHz
+XRH VCC HELPER_COLLECTOR VSS rppd w=2u l=10.8u ; 1.5 kohm keeps the helper V_CE under 1.6 V
+XRHS VCC REF_IN VSS rhigh w=0.5u l=86u ; about 4 uA keeps the helper on with EN low, so its V_CE stays under 1.6 V
+XRTB TAIL_BASE VSS VSS rppd w=1u l=9u ; 2.3 kohm, 0.4 mA helper bias holds the base to a few GHz
+XRMT REF_IN TAIL_BASE VSS rppd w=0.5u l=590.6u ; 300 kohm defines the mirror at zero current
+XCM REF_IN VSS cap_cmim w=14u l=14u ; 0.3 pF, damps the helper loop at enable
+XQT1 TAIL TAIL_BASE TAIL_EMITTER1 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling, 16 units in all keep C_bc and C_cs low
+XRT1 TAIL_EMITTER1 TAIL_SWITCH1 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
+XMT1 TAIL_SWITCH1 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
+XQT2 TAIL TAIL_BASE TAIL_EMITTER2 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling
+XRT2 TAIL_EMITTER2 TAIL_SWITCH2 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
+XMT2 TAIL_SWITCH2 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
+XQT3 TAIL TAIL_BASE TAIL_EMITTER3 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling
+XRT3 TAIL_EMITTER3 TAIL_SWITCH3 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
+XMT3 TAIL_SWITCH3 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
+XQT4 TAIL TAIL_BASE TAIL_EMITTER4 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling
+XRT4 TAIL_EMITTER4 TAIL_SWITCH4 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
+XMT4 TAIL_SWITCH4 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
+.ends tail_mirror
+
+* VB12 amplifier with its feedback divider
+* FB_TAP and FB_IN are one net in the bias block.
+.subckt vb12_amp INP FB_TAP FB_IN OUT BIAS VCC VSS
+XRF1 OUT FB_TAP VSS rppd w=0.5u l=196.65u ; 100 kohm, gain of two
+XRF2 FB_TAP VSS VSS rppd w=0.5u l=196.65u ; 100 kohm, 5 uA divider
+XCF1 OUT FB_TAP cap_cmim w=13u l=13u ; 0.25 pF, flat divider at high frequency
+XCF2 FB_TAP VSS cap_cmim w=13u l=13u ; 0.25 pF, matches XCF1
+XMAT AMP_TAIL BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA, slew and bandwidth
+XMA1 AMP_MIRROR FB_IN AMP_TAIL AMP_TAIL sg13_hv_pmos w=20u l=2u ng=2 ; input pair, long for gain
+XMA2 AMP_OUT INP AMP_TAIL AMP_TAIL sg13_hv_pmos w=20u l=2u ng=2 ; input pair, long for gain
+XMA3 AMP_MIRROR AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for gain
+XMA4 AMP_OUT AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for gain
+XMA5 OUT AMP_OUT VSS VSS sg13_hv_nmos w=40u l=2u ng=4 ; output sink, wide for a fast second pole
+XMA6 OUT BIAS VCC VCC sg13_hv_pmos w=30u l=0.5u ng=3 ; 75 uA output source
+XRZ AMP_OUT AMP_ZERO VSS rppd w=0.5u l=18.6u ; 9.6 kohm, zero in the left half plane
+XCC AMP_ZERO OUT cap_cmim w=26u l=26u ; 1 pF Miller, 80 deg margin
+XCVB OUT VSS cap_cmim w=36.5u l=36.5u ; 2 pF noise filter
+.ends vb12_amp

@@ -51,11 +51,11 @@ XMOFFUP OFFG VSS VCC VCC sg13_hv_pmos w=0.5u l=20u     ; about 1 uA weak pull-up
 XMOFFDN OFFG IBIAS VSS VSS sg13_hv_nmos w=1u l=1u      ; pin above 1 V overrides the pull-up
 XMOFF OUT OFFG VSS VSS sg13_hv_nmos w=1u l=1u          ; clamps OUT to VSS with IBIAS off
 
-* start-up floor near 0.9 V while enabled
+* start-up floor just under the tail mirror onset while enabled
 XMFSRC FLOORG PREF VCC VCC sg13_hv_pmos w=5u l=1u      ; 5 uA
 XMFREP FLOORG FLOORG FLOORS VSS sg13_hv_nmos w=1u l=0.5u   ; replica of XMFLOOR at a quarter size
-XQFREP FLOORS FLOORS FLOORE VSS npn13G2 Nx=1          ; V_BE part of the floor
-XRFLOOR FLOORE VSS VSS rppd w=0.5u l=123u            ; 64 kohm, floor 0.1 to 0.2 V under the mirror onset
+XMVREP FLOORS FLOORS FLOORE VSS sg13_hv_nmos w=0.7u l=0.45u ; replica of the mirror input device at its density
+XRFLOOR FLOORE VSS VSS rppd w=0.5u l=192u              ; 100 kohm, floor about 50 mV under the mirror onset
 XMFLOOR VCC FLOORG OUT VSS sg13_hv_nmos w=4u l=0.5u    ; sources 20 uA at the floor, nA above 1.2 V
 
 * compensation

@@ -25,10 +25,4 @@ XCBN TN BANKN cap_cmim w=16.9u l=16.9u   ; matched to XCBP
 XSW BANKP BAND BANKN VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; about 2.5 ohm on at 1.08 V, 38 fF off
 XRBP BANKP VSS VSS rppd w=0.5u l=40u   ; 20 kohm holds the switch at 0 V
 XRBN BANKN VSS VSS rppd w=0.5u l=40u
-
-* estimated wire loads
-XWTP TP VSS cparasitic c=8f
-XWTN TN VSS cparasitic c=8f
-XWBP BANKP VSS cparasitic c=3f
-XWBN BANKN VSS cparasitic c=3f
 .ends tune_net

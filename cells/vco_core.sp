@@ -2,12 +2,17 @@
 .subckt vco_core TANKP TANKN SECP SECN VB12 TAIL VCC VSS
 
 * followers, push at the tank peaks
-XQ3 VCC SECP TANKP VSS npn13G2 Nx=4 sw_nqs=1   ; ikf 9 mA covers the class-C peak at 4 mA tail
-XQ4 VCC SECN TANKN VSS npn13G2 Nx=4 sw_nqs=1   ; matched to Q3
+* each device is two Nx=2 halves, drawn ABBA with its partner
+XQ3A VCC SECP TANKP VSS npn13G2 Nx=2 sw_nqs=1   ; with XQ3B, ikf 9 mA covers the class-C peak at 4 mA tail
+XQ3B VCC SECP TANKP VSS npn13G2 Nx=2 sw_nqs=1
+XQ4A VCC SECN TANKN VSS npn13G2 Nx=2 sw_nqs=1   ; matched to Q3
+XQ4B VCC SECN TANKN VSS npn13G2 Nx=2 sw_nqs=1
 
 * cross-coupled pair, pull at the troughs
-XQ1 TANKP BASEP TAIL VSS npn13G2 Nx=4 sw_nqs=1   ; same density as the followers
-XQ2 TANKN BASEN TAIL VSS npn13G2 Nx=4 sw_nqs=1   ; matched to Q1
+XQ1A TANKP BASEP TAIL VSS npn13G2 Nx=2 sw_nqs=1   ; with XQ1B, same density as the followers
+XQ1B TANKP BASEP TAIL VSS npn13G2 Nx=2 sw_nqs=1
+XQ2A TANKN BASEN TAIL VSS npn13G2 Nx=2 sw_nqs=1   ; matched to Q1
+XQ2B TANKN BASEN TAIL VSS npn13G2 Nx=2 sw_nqs=1
 
 * cross-coupling and base bias
 XCBP BASEP TANKN cap_cmim w=10u l=10u   ; 150 fF against about 25 fF of C_pi, n near 0.85
@@ -16,17 +21,9 @@ XRBP BASEP VB12 VSS rppd w=4u l=7.5u    ; 500 ohm, 2 kohm let the rectified base
 XRBN BASEN VB12 VSS rppd w=4u l=7.5u    ; matched to XRBP
 
 * fixed tank capacitance
-XCP TANKP TANKN cap_cmim w=14.1u l=14.1u   ; 300 fF sets the band centres against the third winding
+XCP TANKP TANKN cap_cmim w=11.4u l=11.4u   ; 196 fF centres both bands with the drawn wiring of core and tune_net
 
 * tail reservoir, also the amplitude detector
 XCT TAIL VSS cap_cmim w=14u l=14u   ; 300 fF, 600 fF squegged with the real tail mirror
 
-* estimated wire loads
-XWTP TANKP VSS cparasitic c=6f
-XWTN TANKN VSS cparasitic c=6f
-XWSP SECP VSS cparasitic c=4f
-XWSN SECN VSS cparasitic c=4f
-XWBP BASEP VSS cparasitic c=2f
-XWBN BASEN VSS cparasitic c=2f
-XWTL TAIL VSS cparasitic c=4f
 .ends vco_core

@@ -163,3 +163,37 @@ def test_settle_time_fails_when_never_reached():
     signal = 0.1 * np.sin(2 * np.pi * 20e9 * time)
     with pytest.raises(extract.RawError):
         extract.settle_time(time, signal, 0, final=0.7)
+
+
+def test_settle_change_of_a_growing_envelope():
+    print("extract: envelope rising 4% over the window")
+    time = np.arange(0, 20e-9, 0.5e-12)
+    envelope = 0.7 * (1 + 0.04 * time / time[-1])
+    signal = envelope * np.sin(2 * np.pi * 20e9 * time)
+    # half-window means differ by half the total rise
+    assert extract.settle_change(time, signal) == pytest.approx(2.0, abs=0.2)
+
+
+def test_settle_change_of_a_steady_sine_is_small(tmp_path):
+    figures = extract.tune_figures(tank_record(tmp_path), settle=2e-9)
+    assert figures["amp_settle_pct"] < 0.1
+
+
+def test_operating_point_log_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    extract.check_operating_point(log)
+
+
+@pytest.mark.parametrize("line", ["Transient op started", "tran simulation(s) aborted"])
+def test_operating_point_fallback_fails(tmp_path, line):
+    print(f"extract: run log with '{line}'")
+    log = tmp_path / "run.log"
+    log.write_text(f"Note: Starting dynamic gmin stepping\n{line}\n")
+    with pytest.raises(extract.RawError):
+        extract.check_operating_point(log)
+
+
+def test_operating_point_missing_log_fails(tmp_path):
+    with pytest.raises(extract.RawError):
+        extract.check_operating_point(tmp_path / "run.log")

@@ -267,6 +267,30 @@ def worst(results, figure, pick):
     return chooser(results, key=lambda result: result[figure])
 
 
+def settle_change(time, signal):
+    """Change of the mean amplitude from the first to the second half of a window, in % of the mean."""
+    middle = 0.5 * (time[0] + time[-1])
+    first = amplitude(*window(time, signal, time[0], middle))
+    second = amplitude(*window(time, signal, middle, time[-1]))
+    return float(100 * abs(second - first) / (0.5 * (first + second)))
+
+
+OP_FAILURES = ("Transient op started", "simulation(s) aborted", "Transient op failed")
+
+
+def check_operating_point(log_path):
+    """Fail unless the run log shows an operating point found without the transient fallback."""
+    if not os.path.exists(log_path):
+        raise RawError(f"{log_path}: no run log to check the operating point")
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    if not text.strip():
+        raise RawError(f"{log_path}: empty run log")
+    for failure in OP_FAILURES:
+        if failure in text:
+            raise RawError(f"{log_path}: operating point did not converge ('{failure}')")
+
+
 def tune_figures(path, settle):
     vectors = transient(path)
     time = vector(vectors, "time")
@@ -278,6 +302,7 @@ def tune_figures(path, settle):
     return {
         "fosc_ghz": carrier / 1e9,
         "amp_diff_v": amplitude(span, tank),
+        "amp_settle_pct": settle_change(span, tank),
         "out_amp_v": amplitude(span, out),
         "spur_dbc": spur_dbc(span, out, carrier),
     }
@@ -313,9 +338,11 @@ def main(argv=None):
     parser.add_argument("raw", nargs="?", help="raw file (default: the bench's file in $SIGNOFF_DIR)")
     parser.add_argument("--settle", type=float, default=110e-9, help="start of the settled window, s")
     parser.add_argument("--enable", type=float, default=5e-9, help="EN edge, s")
+    parser.add_argument("--log", default="run.log", help="ngspice log in $SIGNOFF_DIR, checked for a failed op")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    check_operating_point(os.path.join(folder, args.log))
     if args.bench == "loops":
         figures = {}
         for loop, returned, forward in (("tail", "v(xvco.tail)", "v(xvco.tailsense)"),

@@ -36,7 +36,39 @@ The whole VCO stopped with "timestep too small" on an npn of `ota_tail` 7 to 9 n
 
 ## High band squegs at VTUNE = 2.2 V
 
-In the high band at VTUNE = 2.2 V the envelope still swings between 0.17 and 1.2 V at about 1 GHz (whole VCO, tt). With an ideal tail current source the same core is steady, and neither C_tail down to 75 fF nor R_bias down to 250 ohm removes it with the real tail mirror. The cause is not found yet. The `spur` row and the loops rows are pending on it.
+In the high band at VTUNE = 2.2 V the envelope swung between 0.15 and 1.1 V at about 550 MHz, and spur_dbc read -6.5 dBc (`signoff sim signoff/vco.toml tune --corner tt --at band=0 --at vtune=2.2`, schematic). The mirror base followed TAIL (0.73 to 0.90 V against 0.43 to 0.79 V), because the 64 output units' C_bc coupled TAIL into a base that the 20 uA hv-nMOS beta-helper did not hold. A rising amplitude lifted TAIL and with it the tail current, a positive envelope loop. The mirror now has 16 output units in four legs with 75 ohm of degeneration each, and an npn beta-helper at about 0.4 mA holds the base at about 60 ohm. The admittance from TAIL to the tail current fell from about 20 mS to 2.5 to 3.9 mS over the corners (`bias_ac`), and the same tune run reads spur_dbc = -51 dBc in both bands at tt.
+
+## Tail mirror helper over 1.6 V with EN low
+
+With the npn beta-helper and EN low, the mirror is off, the helper's base and emitter sit near 0 V and its collector at VCC, so its V_CE read 2.52 V (tune, tt, start of the run). A 1.5 kohm rppd in the helper collector and about 4 uA from VCC into the reference node keep the helper conducting with EN low, and its peak fell to 1.54 V.
+
+## Mirror bandwidth fell with a larger reference copy
+
+Feeding the mirror reference at the tail current over 16 doubled the fold copy to 160 um and loaded the fold gate, so the MIRROR to tail-current bandwidth fell to 57 MHz (`bias_ac`, ss_cold). The reference now runs at the tail current over 32, at half the output density, with its emitter resistor scaled to match. The bandwidth is 77 to 89 MHz over the corners, still short of 100 MHz, because the ceiling device shows about 10 kohm at the mirror input node.
+
+## Bias bench singular
+
+The first `bias_ac` deck named the third terminal of an rppd VSS at the top level, where no VSS net exists, and the operating point was singular with NaN in the npn thermal nodes. The terminal is now tied to ground.
+
+## Stale npn list voided the tune runs
+
+After the mirror lost four legs, the generated `benches/vce.inc` still measured nets of the removed devices, and ngspice voided the tune run. `make vce` regenerates the list after any npn change, and `make test` fails while it is stale.
+
+## Drawn tuning network carries 93 fF per side
+
+The first extraction of `tune_net` (`signoff extract signoff/tune_net.toml`) put 92.7 fF on each of TP and TN, against the 8 fF that the schematic estimated, 41 fF of it to VSS and 49 fF to VTUNE, mostly fringe between the varactors' gate bars and their source and drain strips. The bands move down by it, so the fixed capacitance across the primary is re-centred against the extracted blocks.
+
+## Bank nodes coupled through the switch straps
+
+The first strapping of the band switch ran alternating Metal2 lines up to Metal3 bars above the device, and put 97 fF between BANKP and BANKN, enough to pull the high band down. BANKP now taps the lower half of the strips and BANKN the upper half, with both Metal3 bars over the device, and the coupling is 27 fF.
+
+## Layout rule faults in the first drawings
+
+KLayout's deck refused via arrays larger than 3 by 3 at 0.22 um spacing (V*.b1 needs 0.29 um), via arrays whose origins were off the 5 nm grid, two stacked Via2 arrays on the tail bar, the heads of the stacked TC divider resistors 0.28 um apart (pSD.b, EXTB.b), and gate contacts that overhung the switch's poly bar (Cnt.g). Each was mended in the drawing script, and both blocks now have zero DRC errors.
+
+## Per-finger extraction triples the tune run
+
+`signoff extract` lists the 560 varactor fingers and the 75 switch fingers of `tune_net` as 635 PSP devices, and four tune runs at tt had not finished after 9 CPU-min each, against 3.3 for the schematic. `make extracted` now keeps Magic's capacitance and passives and puts back the schematic's multi-finger devices (`vco/merge_extracted.py`), and `signoff/vco.toml` names that netlist as the extracted view of `tune_net`.
 
 ## Start-up bench began enabled
 
