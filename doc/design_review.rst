@@ -197,3 +197,104 @@ bench pins of ``benches/tune.sp`` and the V_CE list of ``benches/vce.inc``.
      - 10 mV step of VTAIL_REF
      - not run
      - open
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, which gave the cases C1 to C8, and a
+review of the next two stages gave D1 to D5. The figures below come from these runs, each named
+in its row: ``bias_ac`` at the five corners (``signoff sim signoff/vco.toml bias_ac``, schematic),
+the corner run (``signoff run signoff/vco.toml`` inside ``.ci/run`` on a clean clone of commit
+f443084, vco_core and tune_net extracted, the other blocks schematic), and ``make crossings``.
+Later commits change no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - C1
+     - The tail mirror's base follows TAIL through the output devices' C_bc, so the high band
+       squegs (spur -6.5 dBc at tt, VTUNE 2.2 V).
+     - serious
+     - 16 output units in four legs of Nx = 4 with 75 ohm each, in place of 64 units, and an npn
+       beta-helper at about 0.4 mA that holds the base near 60 ohm. The floor sink is npn too,
+       with less capacitance on TAIL.
+     - ``bias_ac``: admittance from V(TAIL) to the tail current, 100 MHz to 3 GHz, 3.09 mS (tt),
+       3.13 (ss_cold), 3.90 (ss_hot), 2.50 (ff_cold), 3.11 (ff_hot), against 3 mS and about 20 mS
+       before. Corner run, tt: spur -48.2 to -57.0 dBc except the low band at VTUNE 0.2 V
+       (-27.3 dBc, amplitude still moving 10.8% in the window). Open: the row misses by up to
+       30% at ss_hot, mostly the mirror's own collector capacitance at 2.9 GHz.
+   * - D1
+     - A capacitor on the mirror base slows the mirror and the onset.
+     - serious
+     - No capacitor on the base; the helper's current holds it.
+     - ``bias_ac``: MIRROR to tail current -3 dB at 82 (tt), 88 (ss_cold), 77 (ss_hot), 87
+       (ff_cold), 77 MHz (ff_hot), against 100 MHz. Open: the ceiling device shows about
+       10 kohm at the mirror input node. Tail-loop margin: see the loops rows in ``README.md``.
+   * - C2
+     - The tail current starts 65 ns after EN, so the slow corners read growing records.
+     - serious
+     - ``ota_tail``'s floor copies the mirror input device, so it sits 0.1 to 0.2 V under the
+       onset (1.2 to 1.3 V in place of 0.9 V). Tank noise starts 10 ns after the edge.
+     - tt tune on the schematic before drawing: first tank cycle about 50 ns after EN (77 ns
+       before). Corner run: the tail current is
+       still 1.39 mA at 110 ns at every ss_hot point and 2.5 mA at ss_cold, so those records are
+       not settled and the low band at ss_hot has not started. Open: about 12 ns pass before
+       MIRROR moves, which is the enable of ``ota_tail``'s bias through IOTA1.
+   * - C3
+     - The onset overshoots and the window is not settled.
+     - serious
+     - ``tune`` prints ``amp_settle_pct``, held to 1% by the project row ``amp_settle``.
+     - Corner run: 0.06 to 13.6% at tt and ff, 31 to 200% at ss. vce_peak 1.536 V at every tt
+       point, 1.60 to 1.70 V at ff_hot, ff_cold and ss_cold. Open.
+   * - C4
+     - The operating point with EN high does not converge, and a failed op runs on silently.
+     - serious
+     - The extractor fails any run whose ngspice log shows the transient-op fallback
+       (``vco/extract.py``, tested).
+     - Corner run: every tune and loops run (EN low at the op) converged. The EN-high op of the
+       start-up bench failed at ss_cold, low band, VTUNE 0.2 V (ngspice gave up after the
+       transient-op fallback), so that start-up point has no figure. Open.
+   * - C5
+     - The amplitude spread exceeds the window and the tail current is not printed.
+     - moderate
+     - ``tune`` prints ``itail_ma`` (the mirror npns' collector current, from ``benches/tail.inc``)
+       and ``mirror_v``.
+     - Corner run: 0.71 to 0.91 V at tt, 0.69 to 1.03 V at ff, 0.30 to 0.67 V at ss (not
+       settled, C2). Open: the ff set point sits above the window, and the ss set point is not
+       measured yet.
+   * - C6
+     - CPU time: tune 4.5 CPU-min, loops over 20.
+     - moderate
+     - ``tune`` runs 110 ns in place of 150, and the mirror has four fewer MOS switches.
+     - tune about 3.3 CPU-min a run. Open, see the CPU table in ``README.md``.
+   * - C7
+     - The band tops miss at the slow corners before the wiring is drawn.
+     - moderate
+     - After the first extraction (93 fF on TP and TN, 34 fF on TANKP and TANKN) the fixed
+       capacitor across the primary went from 300 to 196 fF.
+     - Corner run, extracted: tt low band 17.32 to 19.97 GHz, high band 18.93 to 22.66 GHz;
+       ff_cold low band bottom 17.71 GHz (row 17.7). The slow corners are not settled (C2).
+   * - C8
+     - The buffer takes about 8.6 mA.
+     - moderate
+     - Not changed yet.
+     - Power 31.4 to 40.2 mW at tt in the corner run (row 60 mW). Open.
+   * - D4
+     - The low band's ratio leaves no margin at both edges after extraction.
+     - serious
+     - Ranged on the extracted blocks (C7).
+     - tt low band ratio 1.153 extracted. Open at the corners with C2.
+   * - D5
+     - The VB12 amplifier and the beta-helper loop have no stability shown.
+     - serious
+     - ``bias_ac`` breaks each loop on a bench copy of its sub-circuit; project rows
+       ``helper_loop_margin`` and ``vb12_loop_margin``, at least 55 degrees.
+     - ``bias_ac``: helper 91.0 to 91.4 degrees (354 to 552 MHz), VB12 94.4 to 103.6 degrees
+       (4.3 to 6.6 MHz) at the five corners, and 91.1 to 106.2 degrees at the four crossings.
+       Met.

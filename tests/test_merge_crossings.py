@@ -1,0 +1,46 @@
+import pathlib
+
+import pytest
+
+from vco import crossings, merge_extracted
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_merge_keeps_wiring_and_puts_back_schematic_devices():
+    print("merge: three fingers and a switch replaced by three schematic devices")
+    text, dropped, devices = merge_extracted.merge((CASES / "merge_extracted.spice").read_text(),
+                                                   (CASES / "merge_schematic.sp").read_text(), "tune_net")
+    assert (dropped, devices) == (3, 3)
+    assert "Cw0 TP VSS 4.1e-14" in text and "Cw1 bankn bankp 2.7e-14" in text
+    assert "X1 TP bankp cap_cmim" in text
+    assert "pre_layout=0" not in text
+    assert text.count("m=14") == 2
+
+
+def test_merge_fails_on_a_net_the_extraction_lacks():
+    schematic = (CASES / "merge_schematic.sp").read_text().replace("XSW BANKP BAND BANKN", "XSW BANKP BAND BANKQ")
+    with pytest.raises(merge_extracted.MergeError):
+        merge_extracted.merge((CASES / "merge_extracted.spice").read_text(), schematic, "tune_net")
+
+
+def test_merge_fails_without_the_subcircuit():
+    with pytest.raises(merge_extracted.MergeError):
+        merge_extracted.merge("* nothing\n", (CASES / "merge_schematic.sp").read_text(), "tune_net")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossings_table_takes_the_worst_point(tmp_path, order):
+    print(f"crossings: unequal points at one corner, order {order}")
+    config = {"corner": [{"name": "hot", "process": "ss", "vdd": 2.375, "temp": 85}],
+              "spec": [{"name": "gain", "min": 10.0}, {"name": "leak", "max": 3.0}]}
+    values = [("gain", "hot", 12.0, "dB", "schematic"), ("gain", "hot", 8.0, "dB", "schematic"),
+              ("leak", "hot", 2.0, "mS", "schematic"), ("leak", "hot", 3.5, "mS", "schematic")][::order]
+    table = crossings.render("x.toml", config, values, "signoff sim x.toml")
+    assert "| gain | at least 10.0 dB | 8 dB (missed) |" in table
+    assert "| leak | at most 3.0 mS | 3.5 mS (missed) |" in table
+
+
+def test_crossings_missing_values_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        crossings.read_values(tmp_path / "values.csv")

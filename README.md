@@ -8,8 +8,9 @@ the amplitude by holding the tail node, which rides on the peak of the base driv
 that tracks a replica of Q1. A second loop holds the tank common mode through the followers' bases.
 Inversion-mode hv nMOS varactors and a switched MIM bank on a third winding tune two bands.
 
-The circuits are first-cut schematics. No block is drawn yet, and the rows that the specification
-states on extracted transistors are judged on schematics for now (see `signoff/pending`).
+vco_core and tune_net are drawn, and the whole-VCO benches run them as their capacitance-only
+extractions with the coil model re-attached in the top level. The bias, OTA and buffer blocks are
+schematics. The rows that are not met yet are listed in `signoff/pending`.
 
 ```
                          VCC
@@ -30,10 +31,10 @@ states on extracted transistors are judged on schematics for now (see `signoff/p
 
 | Block | File | Contents |
 |---|---|---|
-| vco_core | `cells/vco_core.sp` | Q1 to Q4 (npn13G2, Nx = 4), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 300 fF across the primary |
-| tune_net | `cells/tune_net.sp` | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
-| bias | `cells/bias.sp` | IREF leg, EN gating, tail mirror (8 x Nx = 8, rppd degeneration, beta-helper), 73 uA TAIL floor, VB12 replica amplifier, VTAIL_REF and VCM_REF string, OTA and buffer currents |
-| ota_tail | `cells/ota_tail.sp` | degenerated npn OTA, PMOS source-follower level shift, +-20 uA output limit into 1.94 pF |
+| vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 196 fF across the primary |
+| tune_net | `cells/tune_net.sp`, drawn by `layout/tune_net.py` | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
+| bias | `cells/bias.sp` | IREF leg, EN gating, tail mirror (4 legs of Nx = 4, 75 ohm rppd each, npn beta-helper at 0.4 mA), 75 uA TAIL floor, VB12 replica amplifier, VTAIL_REF and VCM_REF string, OTA and buffer currents |
+| ota_tail | `cells/ota_tail.sp` | degenerated npn OTA, PMOS source-follower level shift, +-20 uA output limit into 1.94 pF, floor that tracks the mirror onset |
 | ota_cm | `cells/ota_cm.sp` | degenerated npn OTA, output-side level shift, 1.73 pF, SC keeper while disabled |
 | buffer | `cells/buffer.sp` | emitter followers behind a capacitive divider, 4 mA degenerated sinks, switched rail |
 | coil | `models/coil.sp` | lumped three-winding transformer model, Q = 15 at 20 GHz, k = 0.8 |
@@ -52,67 +53,68 @@ states on extracted transistors are judged on schematics for now (see `signoff/p
 
 ## Results
 
-Every figure below is from a schematic transient of the whole VCO (`benches/tune.sp`) at the typical
-corner (tt, 2.5 V, 27 C), from the tune runs of one `signoff run signoff/vco.toml` on this
-machine, which was stopped while its loops runs were still going. No figure comes from an extracted
-layout or from the model yet. The corner figures and every unmet row are in `signoff/pending` and in
-the table that signoff prints.
-
-| Row | Limit | Low band (BAND = 1) | High band (BAND = 0) | Met at tt |
-|---|---|---|---|---|
-| Frequency at VTUNE = 0.2 V | low at most 17.7, high at most 20.2 GHz | 17.03 GHz | 18.84 GHz | yes |
-| Frequency at VTUNE = 1.2 V | (none) | 17.99 GHz | 19.99 GHz | |
-| Frequency at VTUNE = 2.2 V | low at least 19.0, high at least 21.5 GHz | 19.55 GHz | 22.12 GHz | yes |
-| Tank amplitude, peak differential, VTUNE 0.2 / 1.2 / 2.2 V | at least 0.6 V | 0.87 / 0.85 / 0.77 V | 0.72 / 0.74 / 0.68 V | yes |
-| Load swing at VTUNE = 1.2 V (function_typical) | at least 0.4 V | 0.66 V | 0.60 V | yes |
-| Peak npn V_CE over the run, worst VTUNE | at most 1.6 V | 1.62 V | 1.70 V | no |
-| Strongest spur, worst VTUNE (project row) | at most -50 dBc | -42.6 dBc | -6.5 dBc | no |
-| Power, worst VTUNE | at most 60 mW | 39.4 mW | 35.0 mW | yes |
-| Start-up at ss_cold, VTUNE = 2.2 V (see below) | at most 100 ns | 110.4 ns | not run outside CI | no, at ss_cold |
-| Tail and common-mode loop margins | at least 55 deg | | no settled loop (squegging) | no |
-| Phase noise and model agreement | -106 dBc/Hz, 1.5 % | model not built | model not built | no |
-
-Over the four extreme corners the band tops reach only 18.90 GHz (low band) and 21.37 GHz
-(high band) at the slow corners, the low band at ss_hot holds only 0.42 V of tank amplitude and
-0.33 V at the load, and the high band squegs. `signoff/pending` lists each of these with its worst
-figure. The start-up figure is from `signoff sim signoff/vco.toml startup --corner ss_cold` at one of
-the row's four points, a schematic run.
+RESULTS_TABLE
 
 ## Set-up and use
 
-The project needs the `signoff` command, the project's sign-off tool, and ngspice with the IHP SG13G2
-kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failing item is listed in `signoff/pending`.
-
-From a fresh clone, two commands do all the set-up and work:
+The project needs the `signoff` command, the project's sign-off tool, ngspice, KLayout's Python
+module and Magic with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
 
 ```
-make run     # tune bench at the typical corner, both bands at VTUNE = 1.2 V: frequency, amplitude, power
-make test    # installs the Python packages, checks benches/vce.inc, runs the extractor tests
+make test        # installs the Python packages, checks the generated bench includes, runs the unit tests
+make gds         # draws vco_core and tune_net into build/gds/
+make extracted   # extracts tune_net and writes the netlist that the whole-VCO benches use
+make run         # tune bench at the typical corner, both bands at VTUNE = 1.2 V
+make signoff     # every row of signoff/vco.toml at every corner, as CI does
+make crossings   # block benches at the crossings of the ranges, into doc/crossings.md (not in CI)
 ```
 
-`make signoff` runs every row at every corner, as CI does. `.ci/run` installs what it uses, runs
-`make test` and then `signoff run` on each configuration in `signoff/`, prints the pending list and its
-own elapsed time.
+`.ci/run` installs what it uses, runs `make test` and `make extracted`, then `signoff run` on each
+configuration in `signoff/` (`tune_net.toml` and `vco_core.toml` are the drawn blocks' DRC, LVS and
+own rows), prints the pending list and its own elapsed time.
+
+`make extracted` keeps Magic's capacitance and passives of tune_net and puts back the schematic's
+multi-finger varactor and switch devices (`vco/merge_extracted.py`), because the extraction lists
+635 single fingers and a tune run did not finish in three times its schematic time with them.
+`signoff/vco.toml` names that netlist as tune_net's extracted view. vco_core runs as Magic's
+extraction unchanged.
 
 ## Simulation notes
 
-The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit in `tune` and `loops` and 1 ps in `startup`. In a scratch run of the
-core with ideal bias, these settings read the frequency 0.5% low and the amplitude 3.6% low against a
-0.25 ps gear run. Gear at `reltol=1e-4` read 0.5% and 5% low and stopped with "timestep too small"
-in the whole VCO, and gear at `reltol=1e-3` read 1.5% and 13% low.
+The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit in `tune` and
+`loops` and 1 ps in `startup`. In a scratch run of the core with ideal bias, these settings read
+the frequency 0.5% low and the amplitude 3.6% low against a 0.25 ps gear run.
 
-Tank noise for start-up comes from a `trrandom` current source across the tank with 10 ps samples,
-switched on 30 ns into the run. Its samples are breakpoints, and in the first 15 ns after the EN
-edge they made the solver stop on the enabling OTA. The tail current cannot reach the start-up
-threshold (1 to 1.5 mA at tt) before 30 ns, so the delay does not hide a start-up.
+`tune` runs 110 ns from an EN edge at 5 ns and reads its figures over the last 30 ns. Tank noise
+for start-up comes from a `trrandom` current source across the tank with 10 ps samples, from 10 ns
+after the EN edge. Every bench's extractor fails the run when the ngspice log shows that the
+operating point needed the transient fallback. `tune` also prints the tail mirror's collector
+current (`itail_ma`, from `benches/tail.inc`), MIRROR (`mirror_v`) and the amplitude change between
+the halves of its window (`amp_settle_pct`).
 
-Measured CPU time of one run, one ngspice thread, on this machine with four runs sharing it:
-`tune` (150 ns) 250 to 280 s. In the full sign-off run with eight runs sharing the machine, one
-`loops` run (two windows of 197 ns) did not finish within 20 minutes, so its time-out is now 45.
-The plan's budgets of 2.5 CPU-min for `tune` and 4 for `loops` are not met, and `signoff/pending`
-lists that. The 99 PSP MOS devices of the bias, OTA and buffer blocks take most of the time.
+`startup` sizes its tank noise from a `.noise` run at the EN-high operating point and runs 150 ns.
+With `hold = 1` a bench switch holds TAIL at 0.8 V, above VTAIL_REF, until the EN edge.
+
+`bias_ac` breaks the beta-helper loop and the VB12 amplifier loop on bench copies of their
+sub-circuits (Middlebrook's voltage and current injection) and reads the tail mirror's admittance
+from TAIL and its bandwidth from MIRROR.
+
+CPU_TABLE
 
 ## Layout
 
-Nothing is drawn yet.
+| Block | Area | DRC | LVS | Own row (extracted, tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| vco_core | 49.2 x 79.5 um (3911 um2) | 0 errors | match | net negative conductance with the coil at 20 GHz, 2 mA tail, at least 10 mS: LAYOUT_CORE |
+| tune_net | 119.9 x 136.9 um (16,409 um2) | 0 errors | match | differential capacitance swing at 20 GHz, low band, at least 180 fF: LAYOUT_TUNE |
+
+![vco_core](doc/vco_core_layout.png) ![tune_net](doc/tune_net_layout.png)
+
+Both blocks are mirror-symmetric about the differential axis, with their coil ports on the top
+edge. The exceptions are the port order of vco_core on the top edge (SECP, TANKP, SECN, TANKN from
+left to right), its single substrate tap, and tune_net's band switch, whose interleaved fingers
+take BANKP from the lower half of the strips and BANKN from the upper half. The first extraction
+put 93 fF of wiring on each of TP and TN and 34 fF on each tank node, and the fixed capacitor
+across the primary was lowered from 300 to 196 fF to re-centre the bands against it.

@@ -73,3 +73,15 @@ KLayout's deck refused via arrays larger than 3 by 3 at 0.22 um spacing (V*.b1 n
 ## Start-up bench began enabled
 
 The first full sign-off run gave no start-up figure. The bench gave the EN source a DC value for the `.noise` operating point, and ngspice then used that DC value for the transient's initial point too, so the run started with EN already high and no EN edge. The EN source now takes its initial level from a parameter that is high for the `.noise` run and low for the transient. A rerun at ss_cold, low band, VTUNE = 2.2 V (`signoff sim`, schematic) gave t90 = 110.4 ns.
+
+## Slow corners still read growing records
+
+In the corner run of the extracted blocks (`.ci/run` on a clean clone of commit f443084), every ss_hot tune point reads 1.39 mA of tail current at 110 ns and every ss_cold point 2.5 mA, the same at every band and VTUNE, so the tail loop is still ramping when the window opens. The low band at ss_hot has not started by 110 ns, and the amplitude moves 31 to 200% between the halves of the window. At tt the first cycle now comes about 50 ns after EN (77 ns in the first circuit): `ota_tail`'s floor copies the mirror input device, so the slew to the mirror onset is short, but about 12 ns pass before MIRROR moves at all, which is the enable of `ota_tail`'s own bias through IOTA1. That enable path is the next fix. The rows function, amplitude, spur, amp_settle and the ss figures of the band edges stay pending on it.
+
+## Beta-helper npn over 1.6 V at the start of the run
+
+The npn beta-helper of the tail mirror reads 1.69 V at ff_hot and 1.70 V at ss_cold in the same corner run, against 1.536 V at tt. Its 1.5 kohm collector rppd carries only the 4 uA keep-alive current while EN is low, so its collector sits near VCC then; the time of the peak has not been read from the waveforms yet. A larger keep-alive current or a second series drop is the likely fix. vce_peak stays pending on it.
+
+## Amplitude set point above the window at the fast corners
+
+The same corner run reads 0.69 to 1.03 V of tank amplitude at ff_cold and ff_hot, above the 0.65 to 0.80 V that the loop should hold, and Q4 peaks at 1.63 V at ff_cold in the low band at VTUNE 0.2 V. The tail current there is 4.9 to 6.4 mA, under the ceiling, so the loop is regulating at too high a set point. Which term of the set point moves (the replica's V_BE against the core's peak V_BE, or the base divider n) has not been read from the waveforms yet, and the set point (x in `cells/bias.sp`) is not re-trimmed.
