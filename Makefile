@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vco.toml
 
-.PHONY: all setup test vce run signoff corners gds extracted crossings clean
+.PHONY: all setup test vce run signoff corners gds extracted pictures crossings clean
 
 all: test
 
@@ -35,6 +35,10 @@ gds: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/$*.py $@
+
+# layout pictures for the README, committed
+pictures: gds
+	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
 
 # tune_net's extraction with its varactors as multi-finger devices, for the whole-VCO benches
 # The extraction lists each of the 635 fingers as a device, which triples a tune run's CPU time.
