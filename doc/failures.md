@@ -76,7 +76,7 @@ The first full sign-off run gave no start-up figure. The bench gave the EN sourc
 
 ## Slow corners still read growing records
 
-In the corner run of the extracted blocks (`.ci/run` on a clean clone of commit f443084), every ss_hot tune point reads 1.39 mA of tail current over its 80 to 110 ns window and every ss_cold point 2.5 mA, the same at every band and VTUNE, so the tail loop is still ramping when the window opens. The low band at ss_hot has not started by 110 ns, and the amplitude moves 31 to 200% between the halves of the window. The raw files of that run (low band, VTUNE 1.2 V) show three parts. MIRROR stays near 0 V until 15 to 20 ns, 10 to 15 ns after the EN edge, while `ota_tail`'s own bias comes up through IOTA1. It then reaches 1.0 V (ss_hot) to 1.2 V (tt) by 30 ns, and from there climbs at 7 to 9 mV/ns, about 0.07 mA/ns of tail current at the mirror's 9.5 mS. The tank starts near 55 ns at tt (MIRROR 1.5 V), near 95 ns at ss_cold (1.7 V) and only at 110 ns at ss_hot (1.72 V), where R_T is lowest and the start-up current highest. A floor nearer the ss onset and an earlier enable of the OTA bias are the next fixes, keeping the ramp at or under 0.1 mA/ns. The rows function, amplitude, spur, amp_settle, startup and the ss figures of the band edges stay pending on it.
+In the corner run of the extracted blocks (`.ci/run` on a clean clone of commit f443084), every ss_hot tune point reads 1.39 mA of tail current over its 80 to 110 ns window and every ss_cold point 2.5 mA, the same at every band and VTUNE, so the tail loop is still ramping when the window opens. The low band at ss_hot has not started by 110 ns, and the amplitude moves 31 to 200% between the halves of the window. The raw files of that run (low band, VTUNE 1.2 V) show three parts. MIRROR stays near 0 V until 15 to 20 ns, 10 to 15 ns after the EN edge, while `ota_tail`'s own bias comes up through IOTA1. It then reaches 1.0 V (ss_hot) to 1.2 V (tt) by 30 ns, and from there climbs at 7 to 9 mV/ns, about 0.07 mA/ns of tail current at the mirror's 9.5 mS. The tank starts near 55 ns at tt (MIRROR 1.5 V), between 80 and 100 ns at ss_cold (MIRROR 1.6 to 1.7 V) and only at 110 ns at ss_hot (1.72 V), where R_T is lowest and the start-up current highest. A floor nearer the ss onset and an earlier enable of the OTA bias are the next fixes, keeping the ramp at or under 0.1 mA/ns. The rows function, amplitude, spur, amp_settle, startup and the ss figures of the band edges stay pending on it.
 
 ## Beta-helper npn over 1.6 V at the start of the run
 
