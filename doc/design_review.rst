@@ -298,3 +298,43 @@ Later commits change no circuit.
      - ``bias_ac``: helper 91.0 to 91.4 degrees (354 to 552 MHz), VB12 94.4 to 103.6 degrees
        (4.3 to 6.6 MHz) at the five corners, and 91.1 to 106.2 degrees at the four crossings.
        Met.
+
+Corner runs of the first table
+------------------------------
+
+The same corner run read these cases of the first table at the five corners. Each figure is the
+worst over both bands and the three VTUNE points of that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - #
+     - Run and figure
+     - State
+   * - R1
+     - Tank amplitude: 0.71 to 0.91 V (tt), 0.69 to 1.03 V (ff_cold, ff_hot); the ss corners are
+       not settled at 110 ns.
+     - open: the ff set point is above the window, the ss set point is not measured
+   * - R2, R11
+     - Band edges on the extracted blocks: low band 17.32 to 19.97 GHz at tt, 17.65 to 20.59 GHz
+       at ff; high band 18.93 to 22.66 GHz at tt, 18.82 to 23.21 GHz over the corners.
+     - open for the low band bottom at ff_cold (17.71 GHz) and the ss_hot low band
+   * - R3
+     - Buffer npns' peak V_CE: 1.53 V (ff_cold follower), 1.45 V (ff_hot sink), 1.51 V (tt).
+     - closed
+   * - R5, R13
+     - Q1 to Q4 peak V_CE over the whole run: 1.54 V (tt), 1.63 V (Q4, ff_cold), 1.62 V (ff_hot),
+       1.41 V (ss_cold), 1.30 V (ss_hot).
+     - open at ff
+   * - R14
+     - Peak tail current during start-up: not measured.
+     - open
+   * - R15
+     - ``startup_high_tail``: from TAIL held at 0.8 V the start at ss_cold takes 87.0 ns (high
+       band) and 113.6 ns (low band), the same as from the EN-low state, so the loop leaves the
+       high-TAIL state.
+     - closed for the off state, open for the start-up time
+   * - R16
+     - 10 mV step of VTAIL_REF: not run.
+     - open
