@@ -153,7 +153,7 @@ CPU time of the whole `signoff run` on each configuration, read from the same cl
 | Total | | | about 302 |
 
 The total is over the 240 CPU-min budget, and tune, startup and loops are each over their own
-budgets of 2, 3 and 4 CPU-min. The clean-clone `.ci/run` took 2756 s on eight cores.
+budgets of 2, 3 and 4 CPU-min. The clean-clone `.ci/run` took 2756 s on eight cores, and 2462 s in a second run of commit c15f767, which ended SIGNOFF OPEN for vco.toml and SIGNOFF PASS for the two drawn blocks.
 `signoff/pending` lists this as cpu_budget.
 
 ## Layout
