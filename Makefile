@@ -44,7 +44,7 @@ pictures: gds
 # The extraction lists each of the 635 fingers as a device, which triples a tune run's CPU time.
 extracted: gds
 	$(SIGNOFF) extract signoff/tune_net.toml tune_net
-	$(PYTHON) -m vco.merge_extracted tune_net build/extracted/tune_net.spice cells/tune_net.sp build/extracted/tune_net.merged.spice
+	$(PYTHON) -m vco.merge_fingers tune_net build/extracted/tune_net.spice cells/tune_net.sp build/extracted/tune_net.merged.spice
 
 # block benches at the crossings of supply, temperature and process, outside CI
 crossings: gds

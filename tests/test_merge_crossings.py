@@ -2,14 +2,14 @@ import pathlib
 
 import pytest
 
-from vco import crossings, merge_extracted
+from vco import crossings, merge_fingers
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_merge_keeps_wiring_and_puts_back_schematic_devices():
     print("merge: three fingers and a switch replaced by three schematic devices")
-    text, dropped, devices = merge_extracted.merge((CASES / "merge_extracted.spice").read_text(),
+    text, dropped, devices = merge_fingers.merge((CASES / "merge_magic.spice").read_text(),
                                                    (CASES / "merge_schematic.sp").read_text(), "tune_net")
     assert (dropped, devices) == (3, 3)
     assert "Cw0 TP VSS 4.1e-14" in text and "Cw1 bankn bankp 2.7e-14" in text
@@ -20,13 +20,13 @@ def test_merge_keeps_wiring_and_puts_back_schematic_devices():
 
 def test_merge_fails_on_a_net_the_extraction_lacks():
     schematic = (CASES / "merge_schematic.sp").read_text().replace("XSW BANKP BAND BANKN", "XSW BANKP BAND BANKQ")
-    with pytest.raises(merge_extracted.MergeError):
-        merge_extracted.merge((CASES / "merge_extracted.spice").read_text(), schematic, "tune_net")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge((CASES / "merge_magic.spice").read_text(), schematic, "tune_net")
 
 
 def test_merge_fails_without_the_subcircuit():
-    with pytest.raises(merge_extracted.MergeError):
-        merge_extracted.merge("* nothing\n", (CASES / "merge_schematic.sp").read_text(), "tune_net")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge("* nothing\n", (CASES / "merge_schematic.sp").read_text(), "tune_net")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -114,7 +114,7 @@ configuration in `signoff/` (`tune_net.toml` and `vco_core.toml` are the drawn b
 own rows), prints the pending list and its own elapsed time.
 
 `make extracted` keeps Magic's capacitance and passives of tune_net and puts back the schematic's
-multi-finger varactor and switch devices (`vco/merge_extracted.py`), because the extraction lists
+multi-finger varactor and switch devices (`vco/merge_fingers.py`), because the extraction lists
 635 single fingers and a tune run did not finish in three times its schematic time with them.
 `signoff/vco.toml` names that netlist as tune_net's extracted view. vco_core runs as Magic's
 extraction unchanged.

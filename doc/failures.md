@@ -68,7 +68,7 @@ KLayout's deck refused via arrays larger than 3 by 3 at 0.22 um spacing (V*.b1 n
 
 ## Per-finger extraction triples the tune run
 
-`signoff extract` lists the 560 varactor fingers and the 75 switch fingers of `tune_net` as 635 PSP devices, and four tune runs at tt had not finished after 9 CPU-min each, against 3.3 for the schematic. `make extracted` now keeps Magic's capacitance and passives and puts back the schematic's multi-finger devices (`vco/merge_extracted.py`), and `signoff/vco.toml` names that netlist as the extracted view of `tune_net`.
+`signoff extract` lists the 560 varactor fingers and the 75 switch fingers of `tune_net` as 635 PSP devices, and four tune runs at tt had not finished after 9 CPU-min each, against 3.3 for the schematic. `make extracted` now keeps Magic's capacitance and passives and puts back the schematic's multi-finger devices (`vco/merge_fingers.py`), and `signoff/vco.toml` names that netlist as the extracted view of `tune_net`.
 
 ## Start-up bench began enabled
 
