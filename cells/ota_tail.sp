@@ -55,7 +55,7 @@ XMOFF OUT OFFG VSS VSS sg13_hv_nmos w=1u l=1u          ; clamps OUT to VSS with 
 XMFSRC FLOORG PREF VCC VCC sg13_hv_pmos w=5u l=1u      ; 5 uA
 XMFREP FLOORG FLOORG FLOORS VSS sg13_hv_nmos w=1u l=0.5u   ; replica of XMFLOOR at a quarter size
 XMVREP FLOORS FLOORS FLOORE VSS sg13_hv_nmos w=0.7u l=0.45u ; replica of the mirror input device at its density
-XRFLOOR FLOORE VSS VSS rppd w=0.5u l=192u              ; 100 kohm, floor about 50 mV under the mirror onset
+XRFLOOR FLOORE VSS VSS rppd w=0.5u l=192u              ; 100 kohm, floor 1.0 to 1.2 V, under the mirror onset
 XMFLOOR VCC FLOORG OUT VSS sg13_hv_nmos w=4u l=0.5u    ; sources 20 uA at the floor, nA above 1.2 V
 
 * compensation

@@ -239,8 +239,8 @@ Later commits change no circuit.
    * - C2
      - The tail current starts 65 ns after EN, so the slow corners read growing records.
      - serious
-     - ``ota_tail``'s floor copies the mirror input device, so it sits 0.1 to 0.2 V under the
-       onset (1.2 to 1.3 V in place of 0.9 V). Tank noise starts 10 ns after the edge.
+     - ``ota_tail``'s floor copies the mirror input device, so it tracks the onset (1.0 V at
+       ss_hot to 1.2 V at tt, read 25 ns after EN in the corner run, in place of 0.9 V). Tank noise starts 10 ns after the edge.
      - tt tune on the schematic before drawing: first tank cycle about 50 ns after EN (77 ns
        before). Corner run: the tail current is
        still 1.39 mA at 110 ns at every ss_hot point and 2.5 mA at ss_cold, so those records are
@@ -263,7 +263,8 @@ Later commits change no circuit.
    * - C5
      - The amplitude spread exceeds the window and the tail current is not printed.
      - moderate
-     - ``tune`` prints ``itail_ma`` (the mirror npns' collector current, from ``benches/tail.inc``)
+     - ``tune`` prints ``itail_ma`` (the collector current of every npn on TAIL, the mirror legs and the
+       75 uA floor, from ``benches/tail.inc``)
        and ``mirror_v``.
      - Corner run: 0.71 to 0.91 V at tt, 0.69 to 1.03 V at ff, 0.30 to 0.67 V at ss (not
        settled, C2). Open: the ff set point sits above the window, and the ss set point is not

@@ -128,8 +128,8 @@ the frequency 0.5% low and the amplitude 3.6% low against a 0.25 ps gear run.
 `tune` runs 110 ns from an EN edge at 5 ns and reads its figures over the last 30 ns. Tank noise
 for start-up comes from a `trrandom` current source across the tank with 10 ps samples, from 10 ns
 after the EN edge. Every bench's extractor fails the run when the ngspice log shows that the
-operating point needed the transient fallback. `tune` also prints the tail mirror's collector
-current (`itail_ma`, from `benches/tail.inc`), MIRROR (`mirror_v`) and the amplitude change between
+operating point needed the transient fallback. `tune` also prints the collector current of
+every npn on TAIL, the mirror legs and the 75 uA floor (`itail_ma`, from `benches/tail.inc`), MIRROR (`mirror_v`) and the amplitude change between
 the halves of its window (`amp_settle_pct`).
 
 `startup` sizes its tank noise from a `.noise` run at the EN-high operating point and runs 150 ns.
