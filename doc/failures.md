@@ -80,8 +80,20 @@ In the corner run of the extracted blocks (`.ci/run` on a clean clone of commit 
 
 ## Beta-helper npn over 1.6 V at the start of the run
 
-The npn beta-helper of the tail mirror reads 1.69 V at ff_hot and 1.70 V at ss_cold in the same corner run, against 1.536 V at tt. Its 1.5 kohm collector rppd carries only the 4 uA keep-alive current while EN is low, so its collector sits near VCC then; the time of the peak has not been read from the waveforms yet. A larger keep-alive current or a second series drop is the likely fix. vce_peak stays pending on it.
+The npn beta-helper of the tail mirror reads 1.69 V at ff_hot and 1.70 V at ss_cold in the same corner run, against 1.536 V at tt. A rerun of the ss_cold tune point (low band, VTUNE 1.2 V) with the helper's collector and base written to the raw file shows why. Its 1.5 kohm collector rppd carries only a few uA while the tail current is small, so the collector sits at 2.09 V and the emitter (the mirror base) at 0.48 V, 1.61 V across the device, from the start of the run until the tail current rises after 50 ns. The peak of 1.70 V is a spike at the EN edge (5.1 ns) on top of that. A larger standing current in the helper, or a second series drop in its collector, is the fix. vce_peak stays pending on it.
 
 ## Amplitude set point above the window at the fast corners
 
 The same corner run reads 0.69 to 1.03 V of tank amplitude at ff_cold and ff_hot, above the 0.65 to 0.80 V that the loop should hold, and Q4 peaks at 1.63 V at ff_cold in the low band at VTUNE 0.2 V. The tail current there is 4.9 to 6.4 mA, under the ceiling, so the loop is regulating at too high a set point. Which term of the set point moves (the replica's V_BE against the core's peak V_BE, or the base divider n) has not been read from the waveforms yet, and the set point (x in `cells/bias.sp`) is not re-trimmed.
+
+## Fixed capacitor resized under fixed straps
+
+Lowering the fixed capacitor across the primary from 14.1 to 12 um a side left the TANKP and TANKN straps of `layout/vco_core.py` where the old plates were, and `signoff run signoff/vco_core.toml --only drc,lvs` failed with one unconnected plate on each tank net and a TopMetal1 spacing fault to the MIM. The script now places the capacitor by its top edge, which stays under the straps at any size, and both checks pass at 11.4 um.
+
+## First re-centring moved the low band too far
+
+The first re-centring after extraction took the fixed capacitor to 216 fF and widened the bank to 470 fF a side. A tune run at tt on the extracted blocks (`signoff sim signoff/vco.toml tune --corner tt --at band=0,1 --at vtune=0.2,2.2`) read the low band at 16.97 to 19.44 GHz, whose top had only 2.3% of margin, and the high band at 18.70 to 22.19 GHz. The bank went back to 430 fF and the fixed capacitor to 196 fF, which gave 17.32 to 19.97 and 18.93 to 22.66 GHz at tt in the corner run.
+
+## Loop margins not readable in the oscillating state
+
+In the corner run the loops bench gave a tail-loop figure only at ss_hot (-32 deg) and none at tt, ss_cold and ff_cold, where the three injected tones read |T| of 0.63, 1.05 and 0.09 at 15, 30 and 60 MHz (ff_cold), so the gain does not fall through unity and the extractor refuses it. At the slow corners the 130 to 197 ns window falls in a record whose tail current is still ramping (see the slow-corner entry above), and at tt the tune records show the amplitude still moving 2 to 14% within 30 ns, which points to a tail loop that rings near 25 to 30 MHz. The common-mode figure is missing wherever the tail-loop run of the same bench gave none. Both loop rows stay pending until the start is fixed and the window is settled.
