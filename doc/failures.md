@@ -36,15 +36,15 @@ The whole VCO stopped with "timestep too small" on an npn of `ota_tail` 7 to 9 n
 
 ## High band squegs at VTUNE = 2.2 V
 
-In the high band at VTUNE = 2.2 V the envelope swung between 0.15 and 1.1 V at about 550 MHz, and spur_dbc read -6.5 dBc (`signoff sim signoff/vco.toml tune --corner tt --at band=0 --at vtune=2.2`, schematic). The mirror base followed TAIL (0.73 to 0.90 V against 0.43 to 0.79 V), because the 64 output units' C_bc coupled TAIL into a base that the 20 uA hv-nMOS beta-helper did not hold. A rising amplitude lifted TAIL and with it the tail current, a positive envelope loop. The mirror now has 16 output units in four legs with 75 ohm of degeneration each, and an npn beta-helper at about 0.4 mA holds the base at about 60 ohm. The admittance from TAIL to the tail current fell from about 20 mS to 2.5 to 3.9 mS over the corners (`bias_ac`), and the same tune run reads spur_dbc = -51 dBc in both bands at tt.
+In the high band at VTUNE = 2.2 V the envelope swung between 0.15 and 1.1 V at about 550 MHz, and spur_dbc read -6.5 dBc (`signoff sim signoff/vco.toml tune --corner tt --at band=0 --at vtune=2.2`, schematic). The mirror base followed TAIL (0.73 to 0.90 V against 0.43 to 0.79 V), because the 64 output units' C_bc coupled TAIL into a base that the 20 uA hv-nMOS beta-helper did not hold. A rising amplitude lifted TAIL and with it the tail current, a positive envelope loop. The mirror now has 16 output units in four legs with 75 ohm of degeneration each, and an npn beta-helper at about 0.4 mA holds the base at about 60 ohm. The admittance from TAIL to the tail current fell from about 20 mS to 2.5 to 3.9 mS over the corners (`bias_ac`, schematic), and the same tune run reads spur_dbc = -51 dBc in both bands at tt.
 
 ## Tail mirror helper over 1.6 V with EN low
 
-With the npn beta-helper and EN low, the mirror is off, the helper's base and emitter sit near 0 V and its collector at VCC, so its V_CE read 2.52 V (tune, tt, start of the run). A 1.5 kohm rppd in the helper collector and about 4 uA from VCC into the reference node keep the helper conducting with EN low, and its peak fell to 1.54 V.
+With the npn beta-helper and EN low, the mirror is off, the helper's base and emitter sit near 0 V and its collector at VCC, so its V_CE read 2.52 V (tune, tt, start of the run, schematic). A 1.5 kohm rppd in the helper collector and about 4 uA from VCC into the reference node keep the helper conducting with EN low, and its peak fell to 1.54 V.
 
 ## Mirror bandwidth fell with a larger reference copy
 
-Feeding the mirror reference at the tail current over 16 doubled the fold copy to 160 um and loaded the fold gate, so the MIRROR to tail-current bandwidth fell to 57 MHz (`bias_ac`, ss_cold). The reference now runs at the tail current over 32, at half the output density, with its emitter resistor scaled to match. The bandwidth is 77 to 89 MHz over the corners, still short of 100 MHz, because the ceiling device shows about 10 kohm at the mirror input node.
+Feeding the mirror reference at the tail current over 16 doubled the fold copy to 160 um and loaded the fold gate, so the MIRROR to tail-current bandwidth fell to 57 MHz (`bias_ac`, ss_cold, schematic). The reference now runs at the tail current over 32, at half the output density, with its emitter resistor scaled to match. The bandwidth is 77 to 89 MHz over the corners, still short of 100 MHz, because the ceiling device shows about 10 kohm at the mirror input node.
 
 ## Bias bench singular
 
