@@ -40,11 +40,14 @@ build/gds/%.gds: layout/%.py
 pictures: gds
 	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
 
-# tune_net's extraction with its varactors as multi-finger devices, for the whole-VCO benches
-# The extraction lists each of the 635 fingers as a device, which triples a tune run's CPU time.
+# drawn blocks' extractions with the schematic's devices, for the whole-VCO benches
+# Magic lists each of tune_net's 635 fingers as a device, which triples a tune run's CPU time, and
+# writes the core's npn13G2 without sw_nqs=1, which leaves out their excess phase at 20 GHz.
 extracted: gds
 	$(SIGNOFF) extract signoff/tune_net.toml tune_net
 	$(PYTHON) -m vco.merge_fingers tune_net build/extracted/tune_net.spice cells/tune_net.sp build/extracted/tune_net.merged.spice
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	$(PYTHON) -m vco.merge_fingers vco_core build/extracted/vco_core.spice cells/vco_core.sp build/extracted/vco_core.merged.spice --devices npn
 
 # block benches at the crossings of supply, temperature and process, outside CI
 crossings: gds

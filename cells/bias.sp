@@ -9,11 +9,11 @@ XMHREF IREF REF_COLLECTOR NPN_BIAS VSS sg13_lv_nmos w=10u l=0.3u ; beta helper, 
 XRNB NPN_BIAS VSS VSS rppd w=0.5u l=295u ; 150 kohm, helper bias about 6 uA
 
 * bias diode leg
-XQP BIAS_CASCODE NPN_BIAS BIAS_EMITTER VSS npn13G2 Nx=1 ; 25 uA, one unit of the reference
-XRP BIAS_EMITTER BIAS_SWITCH VSS rppd w=1u l=15u ; 3.9 kohm, same drop as the reference
-XMSWP BIAS_SWITCH EN VSS VSS sg13_lv_nmos w=10u l=0.13u ; enable switch, 2 mV drop
+XQP BIAS_CASCODE NPN_BIAS BIAS_EMITTER VSS npn13G2 Nx=4 ; 100 uA, a copy of the reference
+XRP BIAS_EMITTER BIAS_SWITCH VSS rppd w=2u l=7.47u ; 1 kohm, same drop as the reference
+XMSWP BIAS_SWITCH EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ; enable switch, 2 mV drop
 XMCP PMOS_BIAS IREF BIAS_CASCODE VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; cascode keeps the npn VCE low
-XMPR PMOS_BIAS PMOS_BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA bias diode, short for a fast enable
+XMPR PMOS_BIAS PMOS_BIAS VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 100 uA diode slews the output gates within 3 ns of EN
 
 * always on bias leg
 XQA STEADY_CASCODE NPN_BIAS STEADY_EMITTER VSS npn13G2 Nx=1 ; 25 uA, one unit of the reference
@@ -34,13 +34,13 @@ XQFL TAIL FLOOR_GATE FLOOR_EMITTER VSS npn13G2 Nx=1 ; 75 uA, npn adds a few fF t
 XRFL FLOOR_EMITTER VSS VSS rppd w=1u l=4.9u ; 1.33 kohm, 0.1 V, saturated from 0.3 V
 
 * mirror input
-XMS INPUT_DRAIN PMOS_BIAS VCC VCC sg13_hv_pmos w=14u l=0.5u ng=2 ; 35 uA standing current, onset just above the OTA floor
 XMV INPUT_DRAIN MIRROR INPUT_SOURCE VSS sg13_hv_nmos w=5u l=0.45u ; MIRROR input, no gate current, narrow drain keeps the input pole high
 XRV INPUT_SOURCE INPUT_SWITCH VSS rppd w=0.5u l=18.6u ; 9.6 kohm, 10 mS after the 128 gain
 XMSWV INPUT_SWITCH EN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 ; enable switch, thick oxide for the off state
 
 * fold and ceiling
 XMP1 FOLD_GATE FOLD_GATE VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 ; fold diode, tail over 128
+XRKA FOLD_GATE VSS VSS rhigh w=0.5u l=290u ; 2 uA keeps the fold gate biased at every EN level, 0.26 mA of tail
 XMLIM INPUT_DRAIN LIMIT_GATE FOLD_GATE FOLD_GATE sg13_hv_pmos w=20u l=0.45u ng=2 ; saturates at 55 uA, the ceiling, small for the input pole
 XMP2 MIRROR_INPUT FOLD_GATE VCC VCC sg13_hv_pmos w=80u l=0.45u ng=8 ; tail over 32, small gate load keeps the fold pole high
 XMP3 REPLICA FOLD_GATE VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 ; tail over 16
@@ -61,12 +61,12 @@ XMRF REPLICA STEADY_BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA floor
 XQREP REPLICA REPLICA VSS VSS npn13G2 Nx=1 ; replica of Q1 at tail over 16
 
 * x sets VB12 minus VTAIL_REF as x times VBE, x = XRX2 over XRX1 plus XRX2, trim with XRX1
-XRX1 REPLICA X_TAP VSS rppd w=0.5u l=23.7u ; 12.35 kohm, 10 uA from the replica
-XRX2 X_TAP VSS VSS rppd w=0.5u l=137.6u ; 70 kohm, x = 0.85
+XRX1 REPLICA X_TAP VSS rppd w=0.5u l=12.6u ; 6.5 kohm, 10 uA from the replica
+XRX2 X_TAP VSS VSS rppd w=0.5u l=137.6u ; 70 kohm, x = 0.915
 
 * sum of VTAIL_REF and x VBE
 XRS1 VTAIL_REF SUM VSS rppd w=0.5u l=255.7u ; 130 kohm plus the 19 kohm source
-XRS2 X_TAP SUM VSS rppd w=0.5u l=266.7u ; 138.7 kohm plus the 10.5 kohm source
+XRS2 X_TAP SUM VSS rppd w=0.5u l=275.1u ; 143.3 kohm plus the 5.9 kohm source
 
 * VB12 amplifier
 XAMP SUM FEEDBACK FEEDBACK VB12 STEADY_BIAS VCC VSS vb12_amp ; loop closed here, the bias_ac bench opens it
@@ -86,7 +86,8 @@ XQD MIRROR_COLLECTOR TAIL_BASE MIRROR_EMITTER VSS npn13G2 Nx=1 ; tail reference,
 XQDD REF_IN REF_IN MIRROR_COLLECTOR VSS npn13G2 Nx=1 ; diode drop keeps the reference VCE low
 XRD MIRROR_EMITTER VSS VSS rppd w=1.8u l=5.3u ; 0.8 kohm, 8 times the leg plus the 18 mV density step
 XQH HELPER_COLLECTOR HELPER_BASE TAIL_BASE VSS npn13G2 Nx=2 ; beta helper, npn gm holds the base to a few GHz
-XRH VCC HELPER_COLLECTOR VSS rppd w=2u l=10.8u ; 1.5 kohm keeps the helper V_CE under 1.6 V
+XRH VCC HELPER_COLLECTOR VSS rppd w=2u l=13u ; 1.8 kohm keeps the helper V_CE under 1.6 V
+XCH HELPER_COLLECTOR VSS cap_cmim w=18u l=18u ; 0.5 pF holds the collector through the EN edge
 XRHS VCC REF_IN VSS rhigh w=0.5u l=86u ; about 4 uA keeps the helper on with EN low, so its V_CE stays under 1.6 V
 XRTB TAIL_BASE VSS VSS rppd w=1u l=9u ; 2.3 kohm, 0.4 mA helper bias holds the base to a few GHz
 XRMT REF_IN TAIL_BASE VSS rppd w=0.5u l=590.6u ; 300 kohm defines the mirror at zero current

@@ -7,30 +7,30 @@ XQREF REF REF REFE VSS npn13G2 Nx=5         ; 100 uA at 20 uA per unit
 XRREF REFE VSS VSS rppd w=2u l=9u           ; 1.2 kohm, 0.12 V degeneration
 
 * pmos reference branch
-XQMIR CASM REF MIRE VSS npn13G2 Nx=1        ; 20 uA, same density as the reference
-XRMIR MIRE VSS VSS rppd w=1u l=22.8u        ; 6 kohm, 0.12 V degeneration
+XQMIR CASM REF MIRE VSS npn13G2 Nx=2        ; 40 uA, same density as the reference
+XRMIR MIRE VSS VSS rppd w=1u l=11.4u        ; 3 kohm, 0.12 V degeneration
 XMCASM PREF IBIAS CASM VSS sg13_hv_nmos w=40u l=0.5u   ; gate on the pin keeps QMIR under 0.6 V V_CE
-XMPREF PREF PREF VCC VCC sg13_hv_pmos w=20u l=1u       ; 20 uA diode
+XMPREF PREF PREF VCC VCC sg13_hv_pmos w=20u l=0.5u     ; 40 uA diode, short gates settle within 3 ns of the pin
 
 * cascode gate
-XMGATE GATE PREF VCC VCC sg13_hv_pmos w=10u l=1u       ; 10 uA
+XMGATE GATE PREF VCC VCC sg13_hv_pmos w=5u l=0.5u      ; 10 uA
 XMGDIO GATE GATE GATES VSS sg13_hv_nmos w=10u l=0.5u   ; density of the cascodes
 XQGDIO GATES GATES GATEE VSS npn13G2 Nx=1             ; V_BE tracks the pair
 XRGATE GATEE VSS VSS rppd w=0.5u l=91u                ; 47 kohm, cascode sources near 1.2 V
 
 * level shift, inputs see gates only
-XMSRCP SHIFTP PREF VCC VCC sg13_hv_pmos w=10u l=1u     ; 10 uA
-XMSRCN SHIFTN PREF VCC VCC sg13_hv_pmos w=10u l=1u     ; matched to XMSRCP
+XMSRCP SHIFTP PREF VCC VCC sg13_hv_pmos w=5u l=0.5u    ; 10 uA
+XMSRCN SHIFTN PREF VCC VCC sg13_hv_pmos w=5u l=0.5u    ; matched to XMSRCP
 XMFOLP VSS INP SHIFTP SHIFTP sg13_hv_pmos w=10u l=0.5u ; shift near 0.8 V
 XMFOLN VSS INN SHIFTN SHIFTN sg13_hv_pmos w=10u l=0.5u ; matched to XMFOLP
 
 * degenerated input pair
 XQINP COLP SHIFTP EMP VSS npn13G2 Nx=1      ; 10 uA per side
 XQINN COLN SHIFTN EMN VSS npn13G2 Nx=1      ; matched to XQINP
-XREP EMP TAILN VSS rppd w=1u l=4u           ; 1.1 kohm, gm 0.27 mS with 2.6 kohm of r_e
-XREN EMN TAILN VSS rppd w=1u l=4u           ; matched to XREP
-XQTAIL TAILN REF TAILE VSS npn13G2 Nx=1     ; 20 uA tail sets the current limit
-XRTAIL TAILE VSS VSS rppd w=1u l=22.8u      ; 6 kohm, 0.12 V degeneration
+XREP EMP TAILN VSS rppd w=1u l=7.2u         ; 2 kohm, gm 0.27 mS with 1.7 kohm of r_e
+XREN EMN TAILN VSS rppd w=1u l=7.2u         ; matched to XREP
+XQTAIL TAILN REF TAILE VSS npn13G2 Nx=2     ; 30 uA tail sets the slew, 0.1 mA/ns of tail current
+XRTAIL TAILE VSS VSS rppd w=1u l=15.2u      ; 4 kohm, 0.12 V degeneration
 
 * cascodes
 XMCASP LOADP GATE COLP VSS sg13_hv_nmos w=10u l=0.5u   ; holds the pair collectors near 1.2 V
@@ -43,8 +43,8 @@ XMLDN LOADN LOADN VCC VCC sg13_hv_pmos w=8u l=0.5u     ; matched to XMLDP
 * output mirrors
 XMOUTP OUT LOADP VCC VCC sg13_hv_pmos w=8u l=0.5u      ; pull-up, ratio 1
 XMCOPN DOWN LOADN VCC VCC sg13_hv_pmos w=8u l=0.5u     ; ratio 1 copy
-XMDDIO DOWN DOWN VSS VSS sg13_hv_nmos w=1u l=2u        ; pull-down diode, high V_GS eases the copy V_DS
-XMOUTN OUT DOWN VSS VSS sg13_hv_nmos w=1u l=2u         ; pull-down, ratio 1
+XMDDIO DOWN DOWN VSS VSS sg13_hv_nmos w=1.5u l=2u      ; pull-down diode, high V_GS eases the copy V_DS
+XMOUTN OUT DOWN VSS VSS sg13_hv_nmos w=1.5u l=2u       ; pull-down, ratio 1
 
 * output held low while disabled
 XMOFFUP OFFG VSS VCC VCC sg13_hv_pmos w=0.5u l=20u     ; about 1 uA weak pull-up
@@ -52,12 +52,12 @@ XMOFFDN OFFG IBIAS VSS VSS sg13_hv_nmos w=1u l=1u      ; pin above 1 V overrides
 XMOFF OUT OFFG VSS VSS sg13_hv_nmos w=1u l=1u          ; clamps OUT to VSS with IBIAS off
 
 * start-up floor just under the tail mirror onset while enabled
-XMFSRC FLOORG PREF VCC VCC sg13_hv_pmos w=5u l=1u      ; 5 uA
-XMFREP FLOORG FLOORG FLOORS VSS sg13_hv_nmos w=1u l=0.5u   ; replica of XMFLOOR at a quarter size
-XMVREP FLOORS FLOORS FLOORE VSS sg13_hv_nmos w=0.7u l=0.45u ; replica of the mirror input device at its density
-XRFLOOR FLOORE VSS VSS rppd w=0.5u l=192u              ; 100 kohm, floor 1.0 to 1.2 V, under the mirror onset
-XMFLOOR VCC FLOORG OUT VSS sg13_hv_nmos w=4u l=0.5u    ; sources 20 uA at the floor, nA above 1.2 V
+XMFSRC FLOORG PREF VCC VCC sg13_hv_pmos w=10u l=0.5u   ; 20 uA charges the floor gate within 3 ns
+XMFREP FLOORG FLOORG FLOORS VSS sg13_hv_nmos w=4u l=0.5u   ; replica of XMFLOOR
+XMVREP FLOORS FLOORS FLOORE VSS sg13_hv_nmos w=16.5u l=0.45u ; replica of the mirror input device at 6 uA
+XRFLOOR FLOORE VSS VSS rppd w=0.5u l=5.6u              ; 2.9 kohm, the mirror degeneration drop at 6 uA
+XMFLOOR VCC FLOORG OUT VSS sg13_hv_nmos w=6u l=0.5u    ; sources the OTA's 30 uA at the floor
 
 * compensation
-XCC OUT VSS cap_cmim w=36u l=36u            ; 1.94 pF, 20 MHz loop and 10 mV/ns slew
+XCC OUT VSS cap_cmim w=36u l=36u            ; 1.94 pF, 20 MHz loop and 15 mV/ns slew
 .ends ota_tail

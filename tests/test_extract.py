@@ -71,19 +71,6 @@ def test_inverted_polarity_reads_the_same(tmp_path):
     assert inverted["amp_diff_v"] == pytest.approx(straight["amp_diff_v"], rel=0.01)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_band_in_both_orders(order):
-    print(f"extract: worst of unequal bands, order {order}")
-    results = CASES["bands"][::order]
-    assert extract.worst(results, "amp_diff_v", "min")["band"] == 1
-    assert extract.worst(results, "fosc_ghz", "max")["band"] == 0
-
-
-def test_worst_rejects_unknown_pick():
-    with pytest.raises(ValueError):
-        extract.worst(CASES["bands"], "amp_diff_v", "mean")
-
-
 def test_truncated_raw_fails(tmp_path):
     print("extract: truncated raw file")
     good = tank_record(tmp_path)

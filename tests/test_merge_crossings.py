@@ -44,3 +44,13 @@ def test_crossings_table_takes_the_worst_point(tmp_path, order):
 def test_crossings_missing_values_fail(tmp_path):
     with pytest.raises(SystemExit):
         crossings.read_values(tmp_path / "values.csv")
+
+
+def test_merge_puts_back_the_core_npn_switches():
+    print("merge: two npn without sw_nqs replaced by the schematic's two")
+    text, dropped, devices = merge_fingers.merge((CASES / "merge_core_magic.spice").read_text(),
+                                                   (CASES / "merge_core_schematic.sp").read_text(), "core", "npn")
+    assert (dropped, devices) == (2, 2)
+    assert text.count("sw_nqs=1") == 2
+    assert "npn13g2 nx=2" not in text
+    assert "Cw0 TANKP VSS 3.4e-14" in text and "X0 TAIL VSS cap_cmim" in text

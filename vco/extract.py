@@ -257,16 +257,6 @@ def phase_margin(tones, gains):
     return float(np.exp(at)), float(margin)
 
 
-def worst(results, figure, pick):
-    """The result with the lowest (pick='min') or highest (pick='max') figure."""
-    if not results:
-        raise ValueError("no results to compare")
-    if pick not in ("min", "max"):
-        raise ValueError(f"pick must be min or max, not {pick!r}")
-    chooser = min if pick == "min" else max
-    return chooser(results, key=lambda result: result[figure])
-
-
 def settle_change(time, signal):
     """Change of the mean amplitude from the first to the second half of a window, in % of the mean."""
     middle = 0.5 * (time[0] + time[-1])

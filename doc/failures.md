@@ -97,3 +97,23 @@ The first re-centring after extraction took the fixed capacitor to 216 fF and wi
 ## Loop margins not readable in the oscillating state
 
 In the corner run the loops bench gave a tail-loop figure only at ss_hot (-32 deg) and none at tt, ss_cold and ff_cold, where the three injected tones read |T| of 0.63, 1.05 and 0.09 at 15, 30 and 60 MHz (ff_cold), so the gain does not fall through unity and the extractor refuses it. At the slow corners the 130 to 197 ns window falls in a record whose tail current is still ramping (see the slow-corner entry above), and at tt the tune records show the amplitude still moving 2 to 14% within 30 ns, which points to a tail loop that rings near 25 to 30 MHz. The common-mode figure is missing wherever the tail-loop run of the same bench gave none. Both loop rows stay pending until the start is fixed and the window is settled.
+
+## Fold gate pulled to the supply before the tail current starts
+
+A tune run at tt (low band, VTUNE 1.2 V, 50 ns, with the enable chain, the fold and the mirror legs written to the raw file) showed no tail current until 30 ns after the EN edge, although MIRROR crossed the mirror's DC onset (1.19 V, from a DC sweep of the bias block and `ota_tail` with MIRROR forced) 15 ns after it. The mirror input's 35 uA standing current had nowhere to go while MIRROR sat below the onset, so it lifted the fold diode's gate to VCC through the ceiling device. About 0.6 pF of pMOS gates on that node then had to be discharged by the small excess current of the input device before any current reached the tail mirror. The standing current is gone. A 2 uA rhigh keep-alive now holds the fold gate biased at either EN level (0.26 mA of tail current with EN high), and `ota_tail`'s floor replica copies the input device at 6 uA, which puts the floor at 0.80 to 1.35 mA of tail current over the five corners. The same run also showed MIRROR reaching its floor only 25 ns after the edge, because the 25 uA bias diode and the OTA's 20 uA reference slewed large gate loads. The bias diode now runs at 100 uA, the OTA reference at 40 uA with 0.5 um gates, and the floor gate at 20 uA, so MIRROR reaches the floor about 8 ns after the edge. With these changes the tank starts 30 to 35 ns after the edge at tt and ff and about 45 ns after it at ss_hot, against 55 and 110 ns before.
+
+## Tail current ramps at half the allowed rate
+
+After the fix above, the scratch tune runs at the five corners (low band, VTUNE 1.2 V, 110 ns) read the tail current rising at only 0.05 to 0.08 mA/ns. The first cause was the OTA's 20 uA slew current into 1.94 pF. The OTA's tail went to 30 uA with its degeneration raised to 2 kohm, which keeps its transconductance at 0.27 mS, and the floor source was widened to match. The second cause is in the loop itself. Before the tank oscillates, TAIL sits at VB12 minus one V_BE, only (1 - x) V_BE, 0.05 to 0.1 V, under VTAIL_REF, which is inside the OTA's linear range, so the OTA never slews at full rate. The floor was raised from 0.6 to about 1 mA so that the ramp starts nearer the start-up current. After these three attempts the tank still settles slowly: at tt the amplitude moves 7.4% within the 80 to 110 ns window and at ss_hot 20%. The rows amp_settle, spur, startup and the slow-corner amplitude stay pending on this.
+
+## Amplitude set point moved with x
+
+x was 0.85, which gave 0.69 to 1.03 V of settled amplitude and a set point above the window at the fast corners. In the scratch runs at low band and VTUNE 1.2 V, x = 0.89 read 0.77 V at tt and 0.82 V at ff_hot, both still rising at 110 ns; x = 0.94 read 0.57 V at tt and 0.58 V (settled) at ff_cold; x = 0.915 reads 0.68 V at tt, 0.72 V at ff_hot, 0.70 V at ff_cold and 0.57 V at ss_hot (still rising). A larger x lowers the set point but also the OTA's drive before oscillation (see the entry above), so the start slows as the amplitude falls. x stays at 0.915.
+
+## Beta-helper V_CE at the EN edge
+
+With the keep-alive above, the helper's emitter sits at 0.68 to 0.77 V with EN low instead of 0.48 V, and its collector resistor was raised from 1.5 to 1.8 kohm with 0.5 pF to VSS, which holds the collector through the EN edge. In the scratch tune runs the helper's V_CE peaks at 1.41 V at tt and 1.50 V at ff_cold, against 1.70 V before (ss_cold and ff_hot), and vce_peak is now set by the followers and the buffer, 1.38 to 1.50 V.
+
+## Extracted core without sw_nqs
+
+Magic writes the core's npn13G2 as `npn13g2 nx=2` and drops `sw_nqs=1`, so every extracted tune, startup and loops run before this entry simulated Q1 to Q4 without their excess phase. `make extracted` now writes the core's extraction with the schematic's npn lines (`vco/merge_fingers.py --devices npn`), and both `signoff/vco.toml` and `signoff/vco_core.toml` name it. The scratch runs quoted in the three entries above still used the old extraction.
