@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vco.toml
 
-.PHONY: all setup test vce run signoff corners gds extracted pictures crossings clean
+.PHONY: all setup test vce run signoff corners gds extracted pictures crossings datasheet clean
 
 all: test
 
@@ -52,6 +52,12 @@ extracted: gds
 # block benches at the crossings of supply, temperature and process, outside CI
 crossings: gds
 	$(PYTHON) -m vco.crossings
+
+# datasheet and the README's results from the last signoff runs; RUN names the run
+datasheet:
+	$(PYTHON) -m vco.datasheet --values build/signoff/vco/spec/values.csv \
+	  --values build/signoff/vco_core/spec/values.csv --values build/signoff/tune_net/spec/values.csv \
+	  --run "$(RUN)" --out doc/datasheet.md --readme README.md
 
 clean:
 	rm -rf build .pytest_cache

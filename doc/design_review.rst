@@ -239,36 +239,46 @@ Later commits change no circuit.
    * - C2
      - The tail current starts 65 ns after EN, so the slow corners read growing records.
      - serious
-     - ``ota_tail``'s floor copies the mirror input device, so it tracks the onset (1.0 V at
-       ss_hot to 1.2 V at tt, read 25 ns after EN in the corner run, in place of 0.9 V). Tank noise starts 10 ns after the edge.
-     - tt tune on the schematic before drawing: first tank cycle about 50 ns after EN (77 ns
-       before). Corner run: the tail current is
-       still 1.39 mA at 110 ns at every ss_hot point and 2.5 mA at ss_cold, so those records are
-       not settled and the low band at ss_hot has not started. Open: about 12 ns pass before
-       MIRROR moves, which is the enable of ``ota_tail``'s bias through IOTA1.
+     - The mirror input's standing current is gone and a 2 uA keep-alive biases the fold gate
+       at either EN level, so the fold no longer has to be discharged after the edge (see
+       ``doc/failures.md``). The bias diode runs at 100 uA and ``ota_tail``'s reference at 40 uA
+       with short gates, and its floor copies the input device at 6 uA (0.80 to 1.35 mA of tail
+       current over the corners, from a DC sweep). The OTA slews 30 uA into 1.94 pF.
+     - Scratch tune runs (low band, VTUNE 1.2 V): MIRROR at its floor 8 ns after EN and tail
+       current from the edge on, the tank starting 30 to 35 ns after EN at tt and ff and 45 ns
+       at ss_hot, against 55 and 110 ns before. Whole run of commit 06600c5: every
+       point of every corner oscillates by 110 ns, and start-up at ss_cold reads 80.3 to 100.5 ns
+       (scratch startup run). Open: the ramp stays at 0.05 to 0.08 mA/ns because the OTA's error
+       before oscillation, (1 - x) V_BE, lies inside its linear range, so the windows are not
+       settled.
    * - C3
      - The onset overshoots and the window is not settled.
      - serious
-     - ``tune`` prints ``amp_settle_pct``, held to 1% by the project row ``amp_settle``.
-     - Corner run: 0.06 to 13.6% at tt and ff, 31 to 200% at ss. vce_peak 1.536 V at every tt
-       point, 1.60 to 1.70 V at ff_hot, ff_cold and ss_cold. Open.
+     - ``tune`` prints ``amp_settle_pct``, held to 1% by the project row ``amp_settle``. The
+       beta-helper's collector got 1.8 kohm and 0.5 pF, and the keep-alive lifts its emitter with
+       EN low.
+     - Whole run of commit 06600c5: vce_peak 1.34 to 1.54 V at every point and corner (row 1.6 V), with no
+       overshoot above the settled amplitude. amp_settle 0.24 to 7.4% at tt and ff and 3.7 to
+       19.7% at ss. Open, with C2's ramp.
    * - C4
      - The operating point with EN high does not converge, and a failed op runs on silently.
      - serious
      - The extractor fails any run whose ngspice log shows the transient-op fallback
-       (``vco/extract.py``, tested).
-     - Corner run: every tune and loops run (EN low at the op) converged. The EN-high op of the
-       start-up bench failed at ss_cold, low band, VTUNE 0.2 V (ngspice gave up after the
-       transient-op fallback), so that start-up point has no figure. Open.
+       (``vco/extract.py``, tested). The startup bench gives the EN-high op a starting point
+       that follows the supply.
+     - An op check at the five corners, both bands and three VTUNE points converged with EN low
+       everywhere and with EN high at 28 of 30 points (two ss_hot points of the high band fell
+       back to a transient op). The startup bench converged at all six ss_cold points. Open at
+       those two ss_hot points, which no locked row runs.
    * - C5
      - The amplitude spread exceeds the window and the tail current is not printed.
      - moderate
      - ``tune`` prints ``itail_ma`` (the collector current of every npn on TAIL, the mirror legs and the
        75 uA floor, from ``benches/tail.inc``)
-       and ``mirror_v``.
-     - Corner run: 0.71 to 0.91 V at tt, 0.69 to 1.03 V at ff, 0.30 to 0.67 V at ss (not
-       settled, C2). Open: the ff set point sits above the window, and the ss set point is not
-       measured yet.
+       and ``mirror_v``. x went from 0.85 to 0.915.
+     - Whole run of commit 06600c5: 0.54 to 0.72 V at tt, 0.53 to 0.72 V at ff, 0.48 to 0.63 V at ss, with tail
+       currents of 1.6 to 5.0 mA, none at the ceiling. The high band sits 0.1 to 0.15 V under the
+       low band, so the amplitude row misses in the high band. Open.
    * - C6
      - CPU time: tune 4.5 CPU-min, loops over 20.
      - moderate

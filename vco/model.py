@@ -64,13 +64,10 @@ def coil_terminal_capacitance():
 
 # Network
 
-def winding_capacitance(core_f, third_f):
-    """Capacitance matrix at the windings: the core's 2 × 2 block at primary and secondary,
-    the tuning network at the third winding, and the coil's terminals on the diagonal."""
-    capacitance = np.zeros((3, 3))
-    capacitance[:2, :2] = core_f
-    capacitance[THIRD, THIRD] = third_f
-    return capacitance + np.eye(3) * coil_terminal_capacitance()
+def winding_capacitance(primary_f, secondary_f, third_f):
+    """Diagonal capacitance matrix at the windings: the core's large-signal capacitance at primary
+    and secondary, the tuning network at the third winding, and the coil's terminals on each."""
+    return np.diag([primary_f, secondary_f, third_f]) + np.eye(3) * coil_terminal_capacitance()
 
 
 def lossless_frequency(inductance, capacitance):
@@ -212,8 +209,8 @@ def worst(figures, pick):
 
 # C-V tables
 
-TUNE_COLUMNS = ("band", "swing_v", "vtune_v", "c_ff", "g_ms")
-CORE_COLUMNS = ("itail_ma", "freq_ghz", "cpp_ff", "cps_ff", "csp_ff", "css_ff")
+TUNE_COLUMNS = ("band", "freq_ghz", "swing_v", "vtune_v", "c_ff", "g_ms")
+CORE_COLUMNS = ("freq_ghz", "swing_v", "ratio", "cp_ff", "gp_ms", "cs_ff", "gs_ms")
 
 
 def _read_rows(path, columns):
@@ -244,105 +241,133 @@ def _check_axis(path, axis, name, least=3):
         raise TableError(f"{path}: the {name} column is not increasing")
 
 
-def _interpolate(axis, values, at, name):
-    if not axis[0] <= at <= axis[-1]:
-        raise TableError(f"{name} {at:g} is outside the table's {axis[0]:g} to {axis[-1]:g}")
-    return float(np.interp(at, axis, values))
+def _between(axis, at, name):
+    """Lower index and share of the step for linear interpolation along a grid axis, extrapolated
+    by at most a quarter of the axis's span."""
+    span = axis[-1] - axis[0]
+    if not axis[0] - span / 4 <= at <= axis[-1] + span / 4:
+        raise TableError(f"{name} {at:.4g} is far outside the table's {axis[0]:g} to {axis[-1]:g}")
+    below = min(max(int(np.searchsorted(axis, at)) - 1, 0), len(axis) - 2)
+    return below, (at - axis[below]) / (axis[below + 1] - axis[below])
+
+
+def _grid(path, rows, names):
+    """Values of rows on the full grid of their leading len(names) columns."""
+    axes = [np.array(sorted(set(rows[:, column]))) for column in range(len(names))]
+    for axis, name in zip(axes, names):
+        _check_axis(path, axis, name, least=2)
+    shape = tuple(len(axis) for axis in axes)
+    if len(rows) != np.prod(shape):
+        raise TableError(f"{path}: {len(rows)} rows do not fill the {' x '.join(map(str, shape))} grid")
+    values = np.full(shape + (rows.shape[1] - len(names),), np.nan)
+    for row in rows:
+        values[tuple(int(np.searchsorted(axis, value)) for axis, value in zip(axes, row))] = row[len(names):]
+    if np.isnan(values).any():
+        raise TableError(f"{path}: the grid has a repeated point and a missing one")
+    return axes, values
 
 
 class TuneTable:
     """Swing-averaged differential capacitance and conductance of tune_net at the third winding.
 
     The capacitance is the fundamental-frequency large-signal one, Im(I₁ / V₁) / ω, for a
-    sinusoidal differential swing V₁ at the winding; rows are per band and swing, over VTUNE.
+    sinusoidal differential swing V₁ at the winding; rows are per band, frequency and swing, each
+    a curve over the VTUNE that the run held, and the curves cover every frequency and swing.
     """
 
     def __init__(self, path):
         self.path = path
         rows = _read_rows(path, TUNE_COLUMNS)
-        self.curves = {}
-        for band, swing in sorted({(row[0], row[1]) for row in rows}):
-            block = rows[(rows[:, 0] == band) & (rows[:, 1] == swing)]
-            _check_axis(path, block[:, 2], f"VTUNE (band {band:g}, swing {swing:g} V)")
-            self.curves.setdefault(int(band), {})[swing] = block[:, 2:]
-        for band, curves in self.curves.items():
-            if len(curves) < 2:
-                raise TableError(f"{path}: band {band} has {len(curves)} swing, at least 2 needed")
+        self.grids = {}
+        for band in sorted(set(rows[:, 0])):
+            block = rows[rows[:, 0] == band]
+            frequencies, swings = (np.array(sorted(set(block[:, column]))) for column in (1, 2))
+            _check_axis(path, frequencies, f"frequency (band {band:g})", least=2)
+            _check_axis(path, swings, f"swing (band {band:g})", least=2)
+            curves = []
+            for frequency in frequencies:
+                for swing in swings:
+                    curve = block[(block[:, 1] == frequency) & (block[:, 2] == swing)][:, 3:]
+                    if len(curve) == 0:
+                        raise TableError(f"{path}: band {band:g} has no curve at {frequency:g} GHz, {swing:g} V")
+                    curve = curve[np.argsort(curve[:, 0])]
+                    _check_axis(path, curve[:, 0], f"VTUNE (band {band:g}, {frequency:g} GHz, {swing:g} V)")
+                    curves.append(curve)
+            self.grids[int(band)] = (frequencies, swings, curves)
 
-    def at(self, band, vtune, swing):
-        """(C in F, G in S) at a VTUNE and swing, linear in each, swing extrapolated by at most 30%."""
-        if int(band) not in self.curves:
+    def at(self, band, vtune, swing, frequency_hz):
+        """(C in F, G in S) at a VTUNE, swing and frequency, linear along each; VTUNE stays within
+        each curve, swing and frequency may go a quarter of the table's span beyond it."""
+        if int(band) not in self.grids:
             raise TableError(f"{self.path}: no band {band}")
-        curves = self.curves[int(band)]
-        swings = np.array(sorted(curves))
-        if not 0.7 * swings[0] <= swing <= 1.3 * swings[-1]:
-            raise TableError(f"swing {swing:.3g} V is far outside the table's {swings[0]:g} to {swings[-1]:g} V")
+        frequencies, swings, curves = self.grids[int(band)]
         values = []
-        for one in swings:
-            curve = curves[one]
-            values.append([_interpolate(curve[:, 0], curve[:, column], vtune, "VTUNE") for column in (1, 2)])
-        values = np.array(values)
-        below = min(max(np.searchsorted(swings, swing) - 1, 0), len(swings) - 2)
-        share = (swing - swings[below]) / (swings[below + 1] - swings[below])
-        c_ff, g_ms = values[below] + share * (values[below + 1] - values[below])
+        for curve in curves:
+            if not curve[0, 0] <= vtune <= curve[-1, 0]:
+                raise TableError(f"VTUNE {vtune:g} is outside the table's {curve[0, 0]:g} to {curve[-1, 0]:g}")
+            values.append([np.interp(vtune, curve[:, 0], curve[:, column]) for column in (1, 2)])
+        values = np.array(values).reshape(len(frequencies), len(swings), 2)
+        for axis, name, at in ((frequencies, "frequency (GHz)", frequency_hz / 1e9), (swings, "swing", swing)):
+            below, share = _between(axis, at, name)
+            values = values[below] + share * (values[below + 1] - values[below])
+        c_ff, g_ms = values
         return c_ff * 1e-15, g_ms * 1e-3
 
 
 class CoreTable:
-    """Small-signal capacitance matrix of vco_core at primary and secondary, at its bias.
+    """Large-signal admittance of vco_core with the buffer at primary and secondary.
 
-        C = Im(Y) / ω,   Y the 2 × 2 differential admittance of the core's tank ports
+    Both ports are driven in phase by sines, the secondary at `ratio` times the primary's peak
+    differential swing, and each port's admittance is its fundamental current over its voltage:
+
+        C = Im(I₁ / V₁) / ω,   G = Re(I₁ / V₁)
+
+    The primary's G is the core's net negative conductance; the secondary's is the followers'
+    base loading. Rows cover every combination of two or more frequencies, swings and ratios.
     """
+
+    AXES = ("frequency (GHz)", "swing", "ratio")
 
     def __init__(self, path):
         self.path = path
-        rows = _read_rows(path, CORE_COLUMNS)
-        self.currents = np.array(sorted(set(rows[:, 0])))
-        _check_axis(path, self.currents, "tail current", least=2)
-        self.blocks = []
-        for current in self.currents:
-            block = rows[rows[:, 0] == current]
-            _check_axis(path, block[:, 1], f"frequency ({current:g} mA)", least=2)
-            self.blocks.append(block[:, 1:])
+        self.axes, self.values = _grid(path, _read_rows(path, CORE_COLUMNS), self.AXES)
 
-    def at(self, i_tail, frequency_hz):
-        """2 × 2 capacitance matrix in F, linear in frequency and in tail current, which is held
-        to the table's range (the capacitance moves about 1% over it)."""
-        current_ma = min(max(i_tail * 1e3, self.currents[0]), self.currents[-1])
-        matrices = []
-        for block in self.blocks:
-            entries = [_interpolate(block[:, 0], block[:, column], frequency_hz / 1e9, "frequency (GHz)")
-                       for column in range(1, 5)]
-            matrices.append(np.array(entries).reshape(2, 2))
-        entries = [np.interp(current_ma, self.currents, [matrix[row, column] for matrix in matrices])
-                   for row in range(2) for column in range(2)]
-        return np.array(entries).reshape(2, 2) * 1e-15
+    def at(self, frequency_hz, swing, ratio):
+        """Primary and secondary C in F and G in S, linear along each axis and extrapolated by at
+        most a quarter of the table's span on each."""
+        values = self.values
+        for axis, name, at in zip(self.axes, self.AXES, (frequency_hz / 1e9, swing, ratio)):
+            below, share = _between(axis, at, name)
+            values = values[below] + share * (values[below + 1] - values[below])
+        cp_ff, gp_ms, cs_ff, gs_ms = values
+        return {"cp": cp_ff * 1e-15, "gp": gp_ms * 1e-3, "cs": cs_ff * 1e-15, "gs": gs_ms * 1e-3}
 
 
 # Frequency at one point
 
 def solve_point(tune, core, band, vtune, amplitude_v, temp_c, series_r=True, iterations=30):
-    """Frequency, tank resistance, tail current and third-winding swing at one band and VTUNE.
+    """Frequency, tank resistance and mode at one band and VTUNE, for a primary swing amplitude_v.
 
-    The third winding swings |V₃/V₁| · A, the core sits at I_tail = A / (2 R_T), and each pass
-    re-reads both tables at the last frequency until it moves less than 1 ppm.
+    The secondary swings |V₂/V₁| · A and the third winding |V₃/V₁| · A; each pass re-reads both
+    tables at the last frequency and mode until the frequency moves less than 1 ppm. The core's
+    primary conductance stays out of the network: R_T is the loss that it must cancel.
     """
     inductance = coil_inductance()
     resistance = coil_resistance(temp_c) if series_r else np.zeros(3)
     frequency = 20e9
-    swing = amplitude_v
-    i_tail = tail_current(amplitude_v, 100.0)
+    ratio = COIL_COUPLING[PRIMARY][SECONDARY] * math.sqrt(COIL_INDUCTANCE_H[SECONDARY] / COIL_INDUCTANCE_H[PRIMARY])
+    third_swing = amplitude_v
     for _ in range(iterations):
-        third_f, third_s = tune.at(band, vtune, swing)
-        capacitance = winding_capacitance(core.at(i_tail, frequency), third_f)
-        conductance = np.zeros((3, 3))
-        conductance[THIRD, THIRD] = third_s
+        third_f, third_s = tune.at(band, vtune, third_swing, frequency)
+        port = core.at(frequency, amplitude_v, ratio)
+        capacitance = winding_capacitance(port["cp"], port["cs"], third_f)
+        conductance = np.diag([0.0, port["gs"], third_s])
         found = oscillation(inductance, resistance, capacitance, conductance)
         moved = abs(found["frequency_hz"] - frequency) / found["frequency_hz"]
         frequency = found["frequency_hz"]
-        swing = abs(found["mode"][THIRD]) * amplitude_v
-        i_tail = tail_current(amplitude_v, found["r_tank_ohm"])
+        ratio = abs(found["mode"][SECONDARY])
+        third_swing = abs(found["mode"][THIRD]) * amplitude_v
         if moved < 1e-6:
-            return found | {"third_swing_v": swing, "i_tail_a": i_tail, "third_f": third_f,
-                            "core_f": capacitance[:2, :2] - np.eye(2) * coil_terminal_capacitance()}
+            return found | {"ratio": ratio, "third_swing_v": third_swing, "third_f": third_f, "core": port,
+                            "i_tail_a": tail_current(amplitude_v, found["r_tank_ohm"])}
     raise ModelError(f"the frequency did not settle in {iterations} passes")

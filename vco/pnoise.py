@@ -348,20 +348,20 @@ VTUNE VTUNE 0 {step("step_vtune", "vtune")}
 VTC TC 0 {step("step_tc", f"{refs['vtc']:.5f}")}
 
 * tail mirror, base held by the tail integrator; its input node held where the bias block puts
-* it for that base keeps the reference devices and the beta-helper in their normal state
+* it for that base keeps the reference devices and the beta-helper in their normal state.
+* Each integrator is held at its start through 1 kohm until 0.5 ns: a node that only a
+* capacitor defines drifts under gmin stepping, and the operating point then fails.
 XMIR MIRROR_IN MIRROR_IN TAIL_BASE TAIL_MIRROR EN VCC 0 tail_mirror
 BMIR MIRROR_IN 0 V = pwl(v(tail_base), {reference_table})
 VSENSE TAIL_MIRROR TAIL 0
 CTAILINT TAILINT 0 1p
-RTAILINT TAILINT TAILSTART 1e12
-VTAILSTART TAILSTART 0 {start:.5f}
+BTAILHOLD 0 TAILINT I = 1m*({start:.5f} - v(tailint))*u(0.5n-time)
 BTAILINT 0 TAILINT I = 1m*({refs['vtail_ref']:.5f} + pwl(v(tail_base), {tail_table}) - v(tail))*u(time-0.5n)*u({SETTLE_NS}n-time)
 BBASE TAIL_BASE 0 V = min(max(v(tailint), {base_min:.5f}), {base_max:.5f}) + v(step_base)
 
 * common-mode integrator on SC
 CCMINT CMINT 0 1p
-RCMINT CMINT CMSTART 1e12
-VCMSTART CMSTART 0 {pc_target + 0.5:.4f}
+BCMHOLD 0 CMINT I = 1m*({pc_target + 0.5:.4f} - v(cmint))*u(0.5n-time)
 BCMINT 0 CMINT I = 1m*({refs['vcm_ref']:.5f} + pwl(v(sc_load), {cm_table}) - v(pc))*u(time-0.5n)*u({SETTLE_NS}n-time)
 BSC SC_SOURCE 0 V = v(cmint) + v(step_sc)
 VSCSENSE SC_SOURCE SC 0
