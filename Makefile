@@ -43,10 +43,12 @@ pictures: gds
 # drawn blocks' extractions with the schematic's devices, for the whole-VCO benches
 # Magic lists each of tune_net's 635 fingers as a device, which triples a tune run's CPU time, and
 # writes the core's npn13G2 without sw_nqs=1, which leaves out their excess phase at 20 GHz.
+# The core is extracted through the crossings configuration, the one that does not name the merged
+# netlist itself as the core's extracted view.
 extracted: gds
 	$(SIGNOFF) extract signoff/tune_net.toml tune_net
 	$(PYTHON) -m vco.merge_fingers tune_net build/extracted/tune_net.spice cells/tune_net.sp build/extracted/tune_net.merged.spice
-	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	$(SIGNOFF) extract crossings/vco_crossings.toml vco_core
 	$(PYTHON) -m vco.merge_fingers vco_core build/extracted/vco_core.spice cells/vco_core.sp build/extracted/vco_core.merged.spice --devices npn
 
 # block benches at the crossings of supply, temperature and process, outside CI

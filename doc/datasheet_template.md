@@ -55,8 +55,8 @@ block contains no logic.
 ## Absolute limits
 
 The peak collector-emitter voltage of every npn must stay under 1.6 V over the whole run, start-up
-included, at every corner. This is the specification's limit. The present design does not meet it
-at every corner yet, and the `vce_peak` rows and the open items below give its figures. No other
+included, at every corner. This is the specification's limit, and the `vce_peak` rows below give
+the figures of the run named there. No other
 absolute rating has been characterised, so you must keep the block inside the operating conditions
 below.
 
@@ -85,7 +85,8 @@ following corners.
 
 **EN.** With EN low, the bias block switches off the tail mirror, the mirror input, the ceiling
 reference and the bias diode that feeds the OTA and buffer currents. An always-on leg keeps VB12
-valid, about 4 uA keeps the mirror's beta-helper conducting so that its V_CE stays low, and a keeper
+valid, a 2 uA keep-alive holds the mirror's fold gate biased so that the tail current can start
+at once, about 4 uA keeps the mirror's beta-helper conducting so that its V_CE stays low, and a keeper
 holds SC near 0.75 VCC while ota_cm is off. The buffer senses its bias pin and turns its switched
 rail on about 5 ns after the bias current arrives, and the rail ramps in about 10 ns. When you raise
 EN, the tail loop ramps the tail current and the oscillation starts from noise. The specification
@@ -137,13 +138,13 @@ over both bands and three VTUNE points, in the <!-- generated: run name -->.
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Oscillator current path (Q3/Q4 through Q1/Q2 to the tail mirror) | 6.10 to 14.08 mW | VCC times `itail_ma` of the six tune runs at tt, clean-clone .ci/run of commit c15f767, extracted |
-| Bias, OTAs and buffer together | 25.27 to 26.12 mW | total power less the line above, same runs |
+| Oscillator current path (Q3/Q4 through Q1/Q2 to the tail mirror) | 4.55 to 11.93 mW | VCC times `itail_ma` of the six tune runs at tt, whole run of commit 06600c5's circuits, extracted |
+| Bias, OTAs and buffer together | 25.06 to 25.85 mW | total power less the line above, same runs |
 | Buffer alone | not yet measured | |
 | Bias block and each OTA alone | not yet measured | |
 
-The oscillator's share follows the tail current, which the tail loop sets from 2.4 mA at the top of
-the high band to 5.6 mA in the low band.
+The oscillator's share follows the tail current, which the tail loop sets from 1.8 mA at the top of
+the high band to 4.8 mA in the low band at tt.
 
 ## Curves
 
