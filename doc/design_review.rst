@@ -246,7 +246,7 @@ Later commits change no circuit.
        current over the corners, from a DC sweep). The OTA slews 30 uA into 1.94 pF.
      - Scratch tune runs (low band, VTUNE 1.2 V): MIRROR at its floor 8 ns after EN and tail
        current from the edge on, the tank starting 30 to 35 ns after EN at tt and ff and 45 ns
-       at ss_hot, against 55 and 110 ns before. Whole run of commit 06600c5: every
+       at ss_hot, against 55 and 110 ns before. Clean-clone .ci/run of commit 75891ad: every
        point of every corner oscillates by 110 ns, and start-up at ss_cold reads 80.3 to 100.5 ns
        (scratch startup run). Open: the ramp stays at 0.05 to 0.08 mA/ns because the OTA's error
        before oscillation, (1 - x) V_BE, lies inside its linear range, so the windows are not
@@ -257,7 +257,7 @@ Later commits change no circuit.
      - ``tune`` prints ``amp_settle_pct``, held to 1% by the project row ``amp_settle``. The
        beta-helper's collector got 1.8 kohm and 0.5 pF, and the keep-alive lifts its emitter with
        EN low.
-     - Whole run of commit 06600c5: vce_peak 1.34 to 1.54 V at every point and corner (row 1.6 V), with no
+     - Clean-clone .ci/run of commit 75891ad: vce_peak 1.34 to 1.54 V at every point and corner (row 1.6 V), with no
        overshoot above the settled amplitude. amp_settle 0.24 to 7.4% at tt and ff and 3.7 to
        19.7% at ss. Open, with C2's ramp.
    * - C4
@@ -276,7 +276,7 @@ Later commits change no circuit.
      - ``tune`` prints ``itail_ma`` (the collector current of every npn on TAIL, the mirror legs and the
        75 uA floor, from ``benches/tail.inc``)
        and ``mirror_v``. x went from 0.85 to 0.915.
-     - Whole run of commit 06600c5: 0.54 to 0.72 V at tt, 0.53 to 0.72 V at ff, 0.48 to 0.63 V at ss, with tail
+     - Clean-clone .ci/run of commit 75891ad: 0.54 to 0.72 V at tt, 0.53 to 0.72 V at ff, 0.48 to 0.63 V at ss, with tail
        currents of 1.6 to 5.0 mA, none at the ceiling. The high band sits 0.1 to 0.15 V under the
        low band, so the amplitude row misses in the high band. Open.
    * - C6

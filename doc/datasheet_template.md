@@ -138,7 +138,7 @@ over both bands and three VTUNE points, in the <!-- generated: run name -->.
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Oscillator current path (Q3/Q4 through Q1/Q2 to the tail mirror) | 4.55 to 11.93 mW | VCC times `itail_ma` of the six tune runs at tt, whole run of commit 06600c5's circuits, extracted |
+| Oscillator current path (Q3/Q4 through Q1/Q2 to the tail mirror) | 4.55 to 11.93 mW | VCC times `itail_ma` of the six tune runs at tt, clean-clone .ci/run of commit 75891ad, extracted |
 | Bias, OTAs and buffer together | 25.06 to 25.85 mW | total power less the line above, same runs |
 | Buffer alone | not yet measured | |
 | Bias block and each OTA alone | not yet measured | |
