@@ -127,13 +127,16 @@ Findings
      - Phase noise is judged only at the VTUNE ends, where the tuning slope is lowest.
      - moderate
      - Project row ``phase_noise_mid`` at VTUNE = 1.2 V, both bands, every corner.
-     - Pending until the model and ``pnoise`` exist.
+     - Clean-clone .ci/run of commit 75891ad, model estimate: -101.5 dBc/Hz at ss_cold and -102.7
+       at ss_hot, where the tail current's FM term sets the figure, against -110.8 to -118.2 at tt
+       and the fast corners. Open.
    * - S2
      - The level-shift current of ``ota_tail`` can cancel the TAIL floor.
      - moderate
      - ``ota_tail`` shifts its inputs with PMOS source followers, so INN draws no current.
      - Block bench of ``ota_tail`` (INN current 0 at DC over 0.2 to 0.9 V). The start-up run from
-       TAIL above VTAIL_REF is not built.
+       TAIL above VTAIL_REF (project row ``startup_high_tail``) reads 80.1 and 99.3 ns at ss_cold
+       in the clean-clone .ci/run of commit 75891ad.
    * - S3
      - A squegging VCO passes every locked row.
      - moderate

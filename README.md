@@ -57,7 +57,8 @@ Every figure below comes from one `signoff run signoff/vco.toml` inside `.ci/run
 at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and `doc/datasheet.md` gives them all
 with the run's name. "Extracted" means vco_core and tune_net as their capacitance-only extraction
 with the coil model, and the bias, OTA and buffer blocks as schematics. "Schematic" means the bias
-block's schematic alone. No figure comes from the model yet, because it is not built. A row for which
+block's schematic alone. "Model" marks the model and pnoise benches' figures, which rest on
+extracted transients and the model's equations. A row for which
 any run gave no figure is left out of signoff's values file and reads "not measured in this run",
 and `signoff/pending` gives the figures of its other runs.
 
