@@ -189,8 +189,8 @@ eight cores):
 | bias_ac | 5 | 0.04 | 0.2 |
 | model | 30 | 0.9 to 1.6 | 35 |
 | pnoise | 30 | 0.4 to 2.0 | 24 |
-| fault reruns (function_typical at tt) | 2 | about 4 | 8 |
-| tune_net.toml and vco_core.toml (DRC, LVS, extraction, rows, layout fault) | | | about 3 |
+| fault reruns (function_typical at tt) | 2 | 4.8 to 4.9 | 10 |
+| tune_net.toml and vco_core.toml (DRC, LVS, extraction, rows, layout fault) | | | about 1 |
 | Total | | | about 350 |
 
 The total is over the 240 CPU-min budget, and tune, startup, loops, model and pnoise are each over

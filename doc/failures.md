@@ -120,8 +120,12 @@ Magic writes the core's npn13G2 as `npn13g2 nx=2` and drops `sw_nqs=1`, so every
 
 ## Phase noise set by the tail current's noise at ss_hot
 
-The pnoise bench (estimate, extracted core with the schematic bias, OTA and buffer blocks) reads -112.2 and -110.8 dBc/Hz at tt, VTUNE 1.2 V, in the high and low band, and -118.2 dBc/Hz at ff_cold, but -102.7 dBc/Hz at ss_hot in the low band, against the row's -106. At ss_hot the bench's ideal-loop search runs the tail current into the ceiling (6.24 mA, TAIL 13 mV under its target), where the frequency moves -140 MHz/mA with the tail current against -43 MHz/mA at tt, so the FM term of the tail current's noise (-103.0 dBc/Hz) sets the figure; Leeson's term is -122.0 dBc/Hz. The tail current's noise comes through the mirror's gain of 128 from the mirror input. The whole-VCO tune run at the same point regulates at 5.0 mA with the window still moving, so the two disagree on whether ss_hot reaches the ceiling. phase_noise and phase_noise_mid stay pending on it.
+The pnoise bench (estimate, extracted core with the schematic bias, OTA and buffer blocks) reads -112.2 and -110.8 dBc/Hz at tt, VTUNE 1.2 V, in the high and low band, and -118.2 dBc/Hz at ff_cold, but -102.7 dBc/Hz at ss_hot in the low band, against the row's -106. At ss_hot the bench's ideal-loop search runs the tail current into the ceiling (6.24 mA, TAIL 13 mV under its target), where the frequency moves -140 MHz/mA with the tail current against -43 MHz/mA at tt, so the FM term of the tail current's noise (-103.0 dBc/Hz) sets the figure; Leeson's term is -122.0 dBc/Hz. The tail current's noise comes through the mirror's gain of 128 from the mirror input. The whole-VCO tune run at the same point regulates at 5.0 mA with the window still moving, so the two disagree on whether ss_hot reaches the ceiling. phase_noise and phase_noise_mid stay pending on it. In the same clean-clone run seven phase_noise points give no figure, because the bench's ideal-loop search drives the tail to its floor and reports no oscillation to regulate (tt, high band, VTUNE 2.2 V, and five fast-corner points), and its `.noise` deck fails at ff_hot, low band, VTUNE 1.2 V.
 
 ## VB12 filter does not act at 10 MHz
 
 Leaving the 2 pF VB12 filter out of the bias block moved the pnoise figure at tt by 0.01 dB (VB12's noise at 10 MHz went from 65 to 58 nV/rtHz, lower without the capacitor), so the 2 pF sets no pole below 10 MHz at the amplifier's output impedance (inferred from that run, not simulated apart), and the VB12 term (-128 to -139 dBc/Hz at tt) is small anyway. That slip therefore cannot serve as the planted phase-noise fault. Of four other slips tried in the bias block and `ota_tail` at tt (VTAIL_REF's capacitor left out, the mirror input degeneration, the reference degeneration and the OTA degeneration each at a tenth), none moved both bands past -106 dBc/Hz; the nearest, the mirror input degeneration at a tenth, gave -106.2 dBc/Hz in the low band.
+
+## Low band bottom 2.5 MHz over its row at ff_cold
+
+In the clean-clone `.ci/run` of commit 75891ad the low band reaches 17.7025 GHz at ff_cold, VTUNE 0.2 V, against the row's 17.7 GHz (17.71 GHz before this session's changes). The fixed capacitor and the bank were centred on the earlier extraction, which had no excess phase on Q1 to Q4 and the older bias, and they were not re-centred after either change, so the bottom edge keeps no margin at the fast cold corner. A re-centring on the present extraction is the fix, and the row stays pending until it is done.
