@@ -61,12 +61,12 @@ XMRF REPLICA STEADY_BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA floor
 XQREP REPLICA REPLICA VSS VSS npn13G2 Nx=1 ; replica of Q1 at tail over 16
 
 * x sets VB12 minus VTAIL_REF as x times VBE, x = XRX2 over XRX1 plus XRX2, trim with XRX1
-XRX1 REPLICA X_TAP VSS rppd w=0.5u l=12.6u ; 6.5 kohm, 10 uA from the replica
-XRX2 X_TAP VSS VSS rppd w=0.5u l=137.6u ; 70 kohm, x = 0.915
+XRX1 REPLICA X_TAP VSS rppd w=0.5u l=24.1u ; 12.35 kohm, 10 uA from the replica
+XRX2 X_TAP VSS VSS rppd w=0.5u l=137.6u ; 70 kohm, x = 0.85
 
 * sum of VTAIL_REF and x VBE
 XRS1 VTAIL_REF SUM VSS rppd w=0.5u l=255.7u ; 130 kohm plus the 19 kohm source
-XRS2 X_TAP SUM VSS rppd w=0.5u l=275.1u ; 143.3 kohm plus the 5.9 kohm source
+XRS2 X_TAP SUM VSS rppd w=0.5u l=266.3u ; 138.7 kohm plus the 10.5 kohm source
 
 * VB12 amplifier
 XAMP SUM FEEDBACK FEEDBACK VB12 STEADY_BIAS VCC VSS vb12_amp ; loop closed here, the bias_ac bench opens it
@@ -109,18 +109,18 @@ XMT4 TAIL_SWITCH4 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28
 * VB12 amplifier with its feedback divider
 * FB_TAP and FB_IN are one net in the bias block.
 .subckt vb12_amp INP FB_TAP FB_IN OUT BIAS VCC VSS
-XRF1 OUT FB_TAP VSS rppd w=0.5u l=196.65u ; 100 kohm, gain of two
-XRF2 FB_TAP VSS VSS rppd w=0.5u l=196.65u ; 100 kohm, 5 uA divider
-XCF1 OUT FB_TAP cap_cmim w=13u l=13u ; 0.25 pF, flat divider at high frequency
-XCF2 FB_TAP VSS cap_cmim w=13u l=13u ; 0.25 pF, matches XCF1
+XRF1 OUT FB_TAP VSS rppd w=0.5u l=98.3u ; 50 kohm, gain of two
+XRF2 FB_TAP VSS VSS rppd w=0.5u l=98.3u ; 50 kohm, 13 uA divider
+XCF1 OUT FB_TAP cap_cmim w=14.6u l=14.6u ; 0.32 pF, flat divider at high frequency
+XCF2 FB_TAP VSS cap_cmim w=13u l=13u ; 0.25 pF plus about 65 fF of input gate matches XCF1
 XMAT AMP_TAIL BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA, slew and bandwidth
 XMA1 AMP_MIRROR FB_IN AMP_TAIL AMP_TAIL sg13_hv_pmos w=20u l=2u ng=2 ; input pair, long for gain
 XMA2 AMP_OUT INP AMP_TAIL AMP_TAIL sg13_hv_pmos w=20u l=2u ng=2 ; input pair, long for gain
 XMA3 AMP_MIRROR AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for gain
 XMA4 AMP_OUT AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for gain
-XMA5 OUT AMP_OUT VSS VSS sg13_hv_nmos w=40u l=2u ng=4 ; output sink, wide for a fast second pole
-XMA6 OUT BIAS VCC VCC sg13_hv_pmos w=30u l=0.5u ng=3 ; 75 uA output source
+XMA5 OUT AMP_OUT VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 ; output sink, 2 mS puts the second pole near 130 MHz on 2 pF
+XMA6 OUT BIAS VCC VCC sg13_hv_pmos w=60u l=0.5u ng=6 ; 150 uA output source
 XRZ AMP_OUT AMP_ZERO VSS rppd w=0.5u l=18.6u ; 9.6 kohm, zero in the left half plane
-XCC AMP_ZERO OUT cap_cmim w=26u l=26u ; 1 pF Miller, 80 deg margin
-XCVB OUT VSS cap_cmim w=36.5u l=36.5u ; 2 pF noise filter
+XCC AMP_ZERO OUT cap_cmim w=12.1u l=12.1u ; 0.22 pF Miller, 25 MHz loop holds VB12 through the tail loop's settling
+XCVB OUT VSS cap_cmim w=36.5u l=36.5u ; 2 pF takes the charge that the tank's common-mode step couples through C_bias
 .ends vb12_amp

@@ -13,17 +13,19 @@ XMCASM PREF IBIAS CASM VSS sg13_hv_nmos w=40u l=0.5u   ; gate on the pin keeps Q
 XMPREF PREF PREF VCC VCC sg13_hv_pmos w=20u l=1u       ; 20 uA diode
 
 * cascode gate
-XMGATE GATE PREF VCC VCC sg13_hv_pmos w=10u l=1u       ; 10 uA, runs short of headroom only at 2.375 V
-XMGDIO GATE GATE GATES VSS sg13_hv_nmos w=4u l=0.5u    ; density of the cascodes
+XMGATE GATE PREF VCC VCC sg13_hv_pmos w=30u l=1u       ; 30 uA, the gate settles about 12 ns after the pin
+XMGDIO GATE GATE GATES VSS sg13_hv_nmos w=12u l=0.5u   ; density of the cascodes
 XQGDIO GATES GATES GATEE VSS npn13G2 Nx=1             ; V_BE part of the collector level
-XRGATE GATEE VSS VSS rppd w=0.5u l=119u               ; 62 kohm, collectors near 1.35 V
+XRGATE GATEE VSS VSS rppd w=0.5u l=39.7u              ; 20.7 kohm, collectors near 1.35 V
 
 * strongly degenerated input pair
 XQINP COLP INP EMP VSS npn13G2 Nx=1         ; 50 uA per side
 XQINN COLN INN EMN VSS npn13G2 Nx=1         ; matched to XQINP
 XREP EMP TAILN VSS rppd w=1u l=9.3u         ; 2.5 kohm, 0.3 V of input per 50 uA
 XREN EMN TAILN VSS rppd w=1u l=9.3u         ; matched to XREP
-XMCTAIL TAILN IBIAS TAILC VSS sg13_hv_nmos w=40u l=0.5u   ; gate on the pin, shields the tail while disabled
+XRDEL IBIAS TAILG VSS rhigh w=0.5u l=23u              ; 60 kohm, with XCDEL the tail follows the cascode gate
+XCDEL TAILG VSS cap_cmim w=11u l=11u                  ; 180 fF
+XMCTAIL TAILN TAILG TAILC VSS sg13_hv_nmos w=40u l=0.5u   ; shields the tail while disabled
 XQTAIL TAILC REF TAILE VSS npn13G2 Nx=5     ; 100 uA tail, same density as the reference
 XRTAIL TAILE VSS VSS rppd w=2u l=9u         ; 1.2 kohm, 0.12 V degeneration
 

@@ -106,6 +106,22 @@ def test_clean_sine_has_no_spur(tmp_path):
     assert figures["spur_dbc"] < -80
 
 
+def test_coarse_grid_has_no_spur(tmp_path):
+    print("extract: clean sine on the tune bench's 2 ps grid")
+    case = CASES["coarse_sine"]
+    time = np.arange(0, 20e-9, case["step_s"])
+    wave = 0.3 * np.sin(2 * np.pi * case["frequency_hz"] * time)
+    path = write_raw(tmp_path / "coarse.raw", {
+        "time": time,
+        "v(xvco.tankp)": 1.47 + wave,
+        "v(xvco.tankn)": 1.47 - wave,
+        "v(outp)": 1.0 + wave,
+        "v(outn)": 1.0 - wave,
+    })
+    figures = extract.tune_figures(path, settle=2e-9)
+    assert figures["spur_dbc"] < -70
+
+
 def test_loop_gain_and_margin():
     print("extract: single-pole loop with extra delay")
     case = CASES["loop"]

@@ -169,13 +169,41 @@ def amplitude(time, signal):
     return float(np.mean(amplitudes))
 
 
-def spur_dbc(time, signal, carrier, guard_bins=4):
+def cubic_resample(time, signal, uniform):
+    """Four-point Lagrange interpolation on the simulator's own time points.
+
+    Linear interpolation of a 20 GHz sine on a 2 ps grid errs by up to 0.9% of the amplitude, in a
+    pattern that beats with the grid and reads as spurs near -42 dBc; the cubic error is under 1e-4.
+    """
+    if len(time) < 4:
+        raise RawError("too few time points to interpolate")
+    index = np.clip(np.searchsorted(time, uniform, side="right") - 1, 1, len(time) - 3)
+    nodes = [time[index + shift] for shift in (-1, 0, 1, 2)]
+    values = [signal[index + shift] for shift in (-1, 0, 1, 2)]
+    result = np.zeros_like(uniform)
+    for j in range(4):
+        term = values[j]
+        for m in range(4):
+            if m != j:
+                term = term * (uniform - nodes[m]) / (nodes[j] - nodes[m])
+        result = result + term
+    return result
+
+
+def blackman_harris(count):
+    """Four-term window: its sidelobes sit 92 dB down, where a Hann window's reach -50 dB four bins
+    from a carrier that does not fill a whole number of cycles."""
+    angle = 2 * np.pi * np.arange(count) / count
+    return 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
+
+
+def spur_dbc(time, signal, carrier, guard_bins=5):
     """Strongest tone that is not the carrier or a harmonic, in dB below the carrier."""
     step = 1.0 / (40 * carrier)
     uniform = np.arange(time[0], time[-1], step)
-    samples = np.interp(uniform, time, signal)
+    samples = cubic_resample(time, signal, uniform)
     samples = samples - samples.mean()
-    spectrum = np.abs(np.fft.rfft(samples * np.hanning(len(samples))))
+    spectrum = np.abs(np.fft.rfft(samples * blackman_harris(len(samples))))
     bins = np.fft.rfftfreq(len(samples), step)
     resolution = bins[1]
     if carrier < 10 * resolution:

@@ -31,11 +31,11 @@ schematics. The rows that are not met yet are listed in `signoff/pending`.
 
 | Block | File | Contents |
 |---|---|---|
-| vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 196 fF across the primary |
+| vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 206 fF across the primary |
 | tune_net | `cells/tune_net.sp`, drawn by `layout/tune_net.py` | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
 | bias | `cells/bias.sp` | IREF leg, EN gating, tail mirror (4 legs of Nx = 4, 75 ohm rppd each, npn beta-helper at 0.4 mA), 75 uA TAIL floor, VB12 replica amplifier, VTAIL_REF and VCM_REF string, OTA and buffer currents |
 | ota_tail | `cells/ota_tail.sp` | degenerated npn OTA, PMOS source-follower level shift, +-20 uA output limit into 1.94 pF, floor that tracks the mirror onset |
-| ota_cm | `cells/ota_cm.sp` | degenerated npn OTA, output-side level shift, 1.73 pF, SC keeper while disabled |
+| ota_cm | `cells/ota_cm.sp` | degenerated npn OTA, output-side level shift, 1.73 pF, SC keeper while disabled, tail delayed behind the cascode gate at enable |
 | buffer | `cells/buffer.sp` | emitter followers behind a capacitive divider, 4 mA degenerated sinks, switched rail |
 | coil | `models/coil.sp` | lumped three-winding transformer model, Q = 15 at 20 GHz, k = 0.8 |
 | top level | `cells/vco_top.sp` | joins the blocks and the coil, with the loop-gain injection points |

@@ -33,7 +33,7 @@ block contains no logic.
 
 | Block | Contents |
 |---|---|
-| vco_core (drawn) | Q1 to Q4, C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 196 fF across the primary |
+| vco_core (drawn) | Q1 to Q4, C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 206 fF across the primary |
 | tune_net (drawn) | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
 | bias | IREF leg, EN gating, tail mirror with rppd degeneration and an npn beta-helper, VB12 replica amplifier, references, OTA and buffer currents |
 | ota_tail, ota_cm | degenerated npn OTAs with a level shift and dominant-pole compensation |

@@ -129,3 +129,29 @@ Leaving the 2 pF VB12 filter out of the bias block moved the pnoise figure at tt
 ## Low band bottom 2.5 MHz over its row at ff_cold
 
 In the clean-clone `.ci/run` of commit 75891ad the low band reaches 17.7025 GHz at ff_cold, VTUNE 0.2 V, against the row's 17.7 GHz (17.71 GHz before this session's changes). The fixed capacitor and the bank were centred on the earlier extraction, which had no excess phase on Q1 to Q4 and the older bias, and they were not re-centred after either change, so the bottom edge keeps no margin at the fast cold corner. A re-centring on the present extraction is the fix, and the row stays pending until it is done.
+
+## Reference string pulled down by ota_cm at enable
+
+A tune run at tt (low band, VTUNE 1.2 V, `signoff sim` in a scratch copy with VTAIL_REF, VCM_REF and `ota_cm`'s pair, cascode and tail nodes written to the raw file) showed VTAIL_REF falling from 0.576 to 0.526 V in the 40 ns after the EN edge and then climbing back with the reference string's 40 ns time constant through the whole window. The amplitude set point moved with it during the measurement. `ota_cm`'s tail current came on with its pin, about 10 ns before its cascode gate, so the input pair's collectors fell to 0.3 V, the pair saturated, and its bases drew the tail current from VCM_REF (1.54 down to 1.18 V) and, through the string, from VTAIL_REF. The cascode gate now gets 30 uA and settles about 12 ns after the pin, and the tail's shield device follows the pin through a 60 kohm, 180 fF delay. In the same run VCM_REF now dips 14 mV and VTAIL_REF stays within 3 mV.
+
+## VB12 amplifier slower than the tail loop
+
+With VTAIL_REF held, the same run (tt, high band) showed VB12 creeping 40 mV over the 60 ns after the tank onset, so the amplitude peaked at 80 ns and fell 7% by 110 ns. `bias_ac` read the VB12 loop crossing at 5.5 MHz, slower than the tail loop that it feeds. The Miller capacitor went from 1 pF to 0.22 pF and the output sink to 40/0.5 um at 150 uA, which puts the second pole near 130 MHz on the 2 pF output capacitor. `bias_ac` now reads the loop crossing at 25 to 28 MHz with 89 to 95 degrees (tt, ss_cold, ff_hot). A first try also cut the 2 pF output capacitor to 0.5 pF, and the amplitude rang at about 20 MHz: the tank's common-mode step at the onset couples through C_bias into the bases and lifted VB12 by 0.1 V. The 2 pF stays.
+
+## Spur readings set by the extractor's window
+
+After both fixes, settled tune records still read spurs of -43 to -55 dBc. A clean 20.988 GHz sine on the tune bench's 2 ps grid read -49.8 dBc in the extractor: a Hann window leaks -50 dB four bins from a carrier that does not fill a whole number of cycles, and linear interpolation on a 2 ps grid errs by up to 0.9% of the amplitude. The extractor now resamples with four-point Lagrange interpolation and uses a four-term Blackman-Harris window with a five-bin guard, and a test holds that clean sine below -70 dBc. The same records now read -68 to -81 dBc. The 300 MHz sideband test still reads its -40 dBc.
+
+## Amplitude set point with VB12 settled
+
+With VB12 at its target, x = 0.915 gave 0.485 V in the high band and 0.60 V in the low band at tt, under the 0.6 V row, because the earlier figures had been read while VB12 was still 10 to 30 mV low. x went back to 0.85, which reads 0.69 V (high band) and 0.81 V (low band, still rising 2.8%) at tt, 0.69 V at ss_cold and ss_hot in the high band, 0.64 V at ff_hot (high band, VTUNE 2.2 V) and 0.87 V at ff_cold (low band, VTUNE 0.2 V, vce_peak 1.52 V), in scratch tune runs at those points.
+
+## Soft-start clamp in place of the OTA floor
+
+The tail loop's crossing is set by its slew limit: with the start-up ramp held to 0.1 mA/ns, the OTA's transconductance over its compensation is bounded by the slew rate over its linear range, so the loop settles with a time constant of about 25 ns (tt, low band, read from the tail error at 70, 90 and 110 ns). A fourth attempt separated the two: an undegenerated input pair (0.58 mS) on 1.3 pF for a 20 MHz loop, and a clamp that holds MIRROR under a ramp rising at 10 mV/ns from EN, in place of the floor. In scratch tune runs at five points it settled the tt low band to 0.6%, but at ss_cold (high band, VTUNE 1.2 V) MIRROR left 0 V only 15 ns after EN, the tank started at 70 ns, and the envelope rang at 25 MHz with +-27% depth, so the loop's margin is too small at the slow corners and the ramp has no start level without the floor. The change was not kept. A ramp that starts at the floor's level and a loop crossing nearer 12 MHz are the next step.
+
+A fifth attempt kept the floor and limited only the OTA's pull-up, through a 20 uA pMOS source in series with the output mirror, with the input pair undegenerated or at 0.5 kohm. In scratch tune runs at tt (low band, VTUNE 1.2 V) MIRROR then rose at 5.5 mV/ns, the amplitude was still moving 8.7% in the window and read 0.63 to 0.66 V against 0.81 V without the change; ss_cold (high band) settled to 0.25 to 1.0%. The pull-up mirror drew only about 11 uA, so the OTA did not reach its full steer before oscillation, which was not traced further. The change was not kept.
+
+## Low band re-centred on the present extraction
+
+The fixed capacitor across the primary went from 196 to 206 fF (11.7 um a side, drawn by the same script, DRC and LVS of vco_core clean with `signoff run signoff/vco_core.toml --only drc,lvs`), which lowers both bands by about 1%. The whole run of the working tree below reads the low band bottom at 17.58 GHz at ff_cold against 17.7025 GHz before.
