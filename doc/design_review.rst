@@ -127,16 +127,16 @@ Findings
      - Phase noise is judged only at the VTUNE ends, where the tuning slope is lowest.
      - moderate
      - Project row ``phase_noise_mid`` at VTUNE = 1.2 V, both bands, every corner.
-     - Clean-clone .ci/run of commit 75891ad, model estimate: -101.5 dBc/Hz at ss_cold and -102.7
-       at ss_hot, where the tail current's FM term sets the figure, against -110.8 to -118.2 at tt
-       and the fast corners. Open.
+     - Commit 2df2ba6, model estimate: -103.2 and -103.4 dBc/Hz at ss_cold and -102.8 at ss_hot,
+       where the tail current's FM term sets the figure, against -108.3 to -110.9 at tt and the
+       fast corners. Open.
    * - S2
      - The level-shift current of ``ota_tail`` can cancel the TAIL floor.
      - moderate
      - ``ota_tail`` shifts its inputs with PMOS source followers, so INN draws no current.
      - Block bench of ``ota_tail`` (INN current 0 at DC over 0.2 to 0.9 V). The start-up run from
-       TAIL above VTAIL_REF (project row ``startup_high_tail``) reads 80.1 and 99.3 ns at ss_cold
-       in the clean-clone .ci/run of commit 75891ad.
+       TAIL above VTAIL_REF (project row ``startup_high_tail``) reads 33.8 and 71.5 ns at ss_cold
+       in the clean-clone .ci/run of commit 2df2ba6.
    * - S3
      - A squegging VCO passes every locked row.
      - moderate
@@ -209,7 +209,9 @@ review of the next two stages gave D1 to D5. The figures below come from these r
 in its row: ``bias_ac`` at the five corners (``signoff sim signoff/vco.toml bias_ac``, schematic),
 the corner run (``signoff run signoff/vco.toml`` inside ``.ci/run`` on a clean clone of commit
 f443084, vco_core and tune_net extracted, the other blocks schematic), and ``make crossings``.
-Later commits change no circuit.
+Rows that name commit 2df2ba6 come from the whole run of ``signoff/vco.toml`` on that tree (same
+blocks extracted), which set its pending list, and which the clean-clone ``.ci/run`` of that commit
+repeated with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +231,12 @@ Later commits change no circuit.
        with less capacitance on TAIL.
      - ``bias_ac``: admittance from V(TAIL) to the tail current, 100 MHz to 3 GHz, 3.09 mS (tt),
        3.13 (ss_cold), 3.90 (ss_hot), 2.50 (ff_cold), 3.11 (ff_hot), against 3 mS and about 20 mS
-       before. Corner run, tt: spur -48.2 to -57.0 dBc except the low band at VTUNE 0.2 V
-       (-27.3 dBc, amplitude still moving 10.8% in the window). Open: the row misses by up to
-       30% at ss_hot, mostly the mirror's own collector capacitance at 2.9 GHz.
+       before. Commit 2df2ba6: spur -54.6 to -90.6 dBc at 29 of 30 points and -47.1 dBc at ss_hot,
+       low band, VTUNE 1.2 V, whose window still moves 9.2%; the extractor now uses a
+       Blackman-Harris window and cubic resampling, since its Hann window read -50 dBc on a clean
+       sine (``doc/failures.md``). Tail-loop margin 41.8 (ff_hot) to 92.7 degrees (tt) at 8.6 to
+       12.2 MHz. Open: the admittance row misses by up to 20% at ss_hot, mostly the mirror's own
+       collector capacitance at 2.9 GHz.
    * - D1
      - A capacitor on the mirror base slows the mirror and the onset.
      - serious
@@ -249,20 +254,21 @@ Later commits change no circuit.
        current over the corners, from a DC sweep). The OTA slews 30 uA into 1.94 pF.
      - Scratch tune runs (low band, VTUNE 1.2 V): MIRROR at its floor 8 ns after EN and tail
        current from the edge on, the tank starting 30 to 35 ns after EN at tt and ff and 45 ns
-       at ss_hot, against 55 and 110 ns before. Clean-clone .ci/run of commit 75891ad: every
-       point of every corner oscillates by 110 ns, and start-up at ss_cold reads 80.3 to 100.5 ns
-       (scratch startup run). Open: the ramp stays at 0.05 to 0.08 mA/ns because the OTA's error
-       before oscillation, (1 - x) V_BE, lies inside its linear range, so the windows are not
-       settled.
+       at ss_hot, against 55 and 110 ns before. Commit 2df2ba6: start-up at ss_cold 33.8 to
+       77.6 ns (row 100 ns), and from TAIL held high 33.8 and 71.5 ns. Open: the ramp stays at
+       0.05 to 0.08 mA/ns and the tail loop approaches its set point with a time constant near
+       25 ns, so the low band, where the tail current climbs to 5 to 6 mA, is not settled by the
+       window (two attempts to separate ramp and loop in ``doc/failures.md``).
    * - C3
      - The onset overshoots and the window is not settled.
      - serious
      - ``tune`` prints ``amp_settle_pct``, held to 1% by the project row ``amp_settle``. The
        beta-helper's collector got 1.8 kohm and 0.5 pF, and the keep-alive lifts its emitter with
        EN low.
-     - Clean-clone .ci/run of commit 75891ad: vce_peak 1.34 to 1.54 V at every point and corner (row 1.6 V), with no
-       overshoot above the settled amplitude. amp_settle 0.24 to 7.4% at tt and ff and 3.7 to
-       19.7% at ss. Open, with C2's ramp.
+     - Commit 2df2ba6: vce_peak 1.41 to 1.57 V over every point and corner (row 1.6 V).
+       amp_settle 0.04 to 9.2%, over 1% at 12 of 30 points, ten of them in the low band. The
+       VTAIL_REF dip at enable (``ota_cm``'s saturated pair) and VB12's slow creep are gone
+       (``doc/failures.md``). Open, with C2's ramp.
    * - C4
      - The operating point with EN high does not converge, and a failed op runs on silently.
      - serious
@@ -278,10 +284,10 @@ Later commits change no circuit.
      - moderate
      - ``tune`` prints ``itail_ma`` (the collector current of every npn on TAIL, the mirror legs and the
        75 uA floor, from ``benches/tail.inc``)
-       and ``mirror_v``. x went from 0.85 to 0.915.
-     - Clean-clone .ci/run of commit 75891ad: 0.54 to 0.72 V at tt, 0.53 to 0.72 V at ff, 0.48 to 0.63 V at ss, with tail
-       currents of 1.6 to 5.0 mA, none at the ceiling. The high band sits 0.1 to 0.15 V under the
-       low band, so the amplitude row misses in the high band. Open.
+       and ``mirror_v``. x is 0.85, read with VB12 settled at its target.
+     - Commit 2df2ba6: 0.62 to 0.86 V at tt, 0.64 to 0.83 V at ss, 0.64 to 0.89 V at ff, with tail
+       currents of 2.1 to 6.1 mA, none at the ceiling; the amplitude row is met. The high band
+       still sits about 0.1 V under the low band.
    * - C6
      - CPU time: tune 4.5 CPU-min, loops over 20.
      - moderate
@@ -292,8 +298,9 @@ Later commits change no circuit.
      - moderate
      - After the first extraction (93 fF on TP and TN, 34 fF on TANKP and TANKN) the fixed
        capacitor across the primary went from 300 to 196 fF.
-     - Corner run, extracted: tt low band 17.32 to 19.97 GHz, high band 18.93 to 22.66 GHz;
-       ff_cold low band bottom 17.71 GHz (row 17.7). The slow corners are not settled (C2).
+     - Commit 2df2ba6, fixed capacitor 206 fF: low band 17.20 to 19.82 GHz at tt, bottom 17.58 GHz
+       at ff_cold (row 17.7) and top 19.31 GHz at ss_cold (row 19.0); high band 18.82 to 22.42 GHz
+       at tt, top 21.87 GHz at ss_hot (row 21.5). Every band-edge row is met.
    * - C8
      - The buffer takes about 8.6 mA.
      - moderate
@@ -309,9 +316,9 @@ Later commits change no circuit.
      - serious
      - ``bias_ac`` breaks each loop on a bench copy of its sub-circuit; project rows
        ``helper_loop_margin`` and ``vb12_loop_margin``, at least 55 degrees.
-     - ``bias_ac``: helper 91.0 to 91.4 degrees (354 to 552 MHz), VB12 94.4 to 103.6 degrees
-       (4.3 to 6.6 MHz) at the five corners, and 91.1 to 106.2 degrees at the four crossings.
-       Met.
+     - ``bias_ac`` in commit 2df2ba6: helper 90.2 to 90.6 degrees (356 to 556 MHz), VB12 89.0
+       to 94.9 degrees at 21 to 32 MHz (its Miller capacitor went from 1 pF to 0.22 pF so that
+       VB12 settles faster than the tail loop). Met. The crossings table predates that change.
 
 Corner runs of the first table
 ------------------------------

@@ -138,13 +138,13 @@ over both bands and three VTUNE points, in the <!-- generated: run name -->.
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Oscillator current path (Q3/Q4 through Q1/Q2 to the tail mirror) | 4.55 to 11.93 mW | VCC times `itail_ma` of the six tune runs at tt, clean-clone .ci/run of commit 75891ad, extracted |
-| Bias, OTAs and buffer together | 25.06 to 25.85 mW | total power less the line above, same runs |
+| Oscillator current path (Q3/Q4 through Q1/Q2 to the tail mirror) | 5.35 to 14.61 mW | VCC times `itail_ma` of the six tune runs at tt, clean-clone .ci/run of commit 2df2ba6, extracted |
+| Bias, OTAs and buffer together | 25.37 to 26.34 mW | total power less the line above, same runs |
 | Buffer alone | not yet measured | |
 | Bias block and each OTA alone | not yet measured | |
 
-The oscillator's share follows the tail current, which the tail loop sets from 1.8 mA at the top of
-the high band to 4.8 mA in the low band at tt.
+The oscillator's share follows the tail current, which the tail loop sets from 2.1 mA at the top of
+the high band to 5.8 mA in the low band at tt.
 
 ## Curves
 
