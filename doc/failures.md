@@ -136,7 +136,7 @@ A tune run at tt (low band, VTUNE 1.2 V, `signoff sim` in a scratch copy with VT
 
 ## VB12 amplifier slower than the tail loop
 
-With VTAIL_REF held, the same run (tt, high band) showed VB12 creeping 40 mV over the 60 ns after the tank onset, so the amplitude peaked at 80 ns and fell 7% by 110 ns. `bias_ac` read the VB12 loop crossing at 5.5 MHz, slower than the tail loop that it feeds. The Miller capacitor went from 1 pF to 0.22 pF and the output sink to 40/0.5 um at 150 uA, which puts the second pole near 130 MHz on the 2 pF output capacitor. `bias_ac` now reads the loop crossing at 25 to 28 MHz with 89 to 95 degrees (tt, ss_cold, ff_hot). A first try also cut the 2 pF output capacitor to 0.5 pF, and the amplitude rang at about 20 MHz: the tank's common-mode step at the onset couples through C_bias into the bases and lifted VB12 by 0.1 V. The 2 pF stays.
+With VTAIL_REF held, the same run (tt, high band) showed VB12 creeping 40 mV over the 60 ns after the tank onset, so the amplitude peaked at 80 ns and fell 7% by 110 ns. `bias_ac` read the VB12 loop crossing at 5.5 MHz, slower than the tail loop that it feeds. The Miller capacitor went from 1 pF to 0.22 pF and the output sink to 40/0.5 um at 150 uA, which puts the second pole near 130 MHz on the 2 pF output capacitor (a hand estimate). The feedback divider also went from 100 to 50 kohm a leg, and its top capacitor from 0.25 to 0.32 pF to allow for about 65 fF of input gate on the tap (also estimated, not simulated apart), since the uncompensated gate sets a slow pole-zero pair in the divider. `bias_ac` now reads the loop crossing at 25 to 28 MHz with 89 to 95 degrees (tt, ss_cold, ff_hot). A first try also cut the 2 pF output capacitor to 0.5 pF, and the amplitude rang at about 20 MHz: the tank's common-mode step at the onset couples through C_bias into the bases and lifted VB12 by 0.1 V. The 2 pF stays.
 
 ## Spur readings set by the extractor's window
 
