@@ -150,8 +150,12 @@ With VB12 at its target, x = 0.915 gave 0.485 V in the high band and 0.60 V in t
 
 The tail loop's crossing is set by its slew limit: with the start-up ramp held to 0.1 mA/ns, the OTA's transconductance over its compensation is bounded by the slew rate over its linear range, so the loop settles with a time constant of about 25 ns (tt, low band, read from the tail error at 70, 90 and 110 ns). A fourth attempt separated the two: an undegenerated input pair (0.58 mS) on 1.3 pF for a 20 MHz loop, and a clamp that holds MIRROR under a ramp rising at 10 mV/ns from EN, in place of the floor. In scratch tune runs at five points it settled the tt low band to 0.6%, but at ss_cold (high band, VTUNE 1.2 V) MIRROR left 0 V only 15 ns after EN, the tank started at 70 ns, and the envelope rang at 25 MHz with +-27% depth, so the loop's margin is too small at the slow corners and the ramp has no start level without the floor. The change was not kept. A ramp that starts at the floor's level and a loop crossing nearer 12 MHz are the next step.
 
-A fifth attempt kept the floor and limited only the OTA's pull-up, through a 20 uA pMOS source in series with the output mirror, with the input pair undegenerated or at 0.5 kohm. In scratch tune runs at tt (low band, VTUNE 1.2 V) MIRROR then rose at 5.5 mV/ns, the amplitude was still moving 8.7% in the window and read 0.63 to 0.66 V against 0.81 V without the change; ss_cold (high band) settled to 0.25 to 1.0%. The pull-up mirror drew only about 11 uA, so the OTA did not reach its full steer before oscillation, which was not traced further. The change was not kept.
+A fifth attempt kept the floor and limited only the OTA's pull-up, through a 20 uA pMOS source in series with the output mirror, with the input pair undegenerated or at 0.5 kohm. In scratch tune runs at tt (low band, VTUNE 1.2 V) MIRROR then rose at 5.5 mV/ns, the amplitude was still moving 8.7% in the window and read 0.63 to 0.66 V against 0.81 V without the change; ss_cold (high band) settled to 0.25 to 1.0%. The pull-up mirror delivered only about 11 uA: the limiter's source sat 0.09 V under VCC (UPS, written to the raw file), and that drop came off the output device's V_SG against its diode, so the mirror no longer copied the 28 uA that a fully steered pair puts into the diode. The change was not kept.
 
 ## Low band re-centred on the present extraction
 
 The fixed capacitor across the primary went from 196 to 206 fF (11.7 um a side, drawn by the same script, DRC and LVS of vco_core clean with `signoff run signoff/vco_core.toml --only drc,lvs`), which lowers both bands by about 1%. The whole run of the working tree below reads the low band bottom at 17.58 GHz at ff_cold against 17.7025 GHz before.
+
+## Tail loop speed after the fixes
+
+A scratch tune run of commit 2df2ba6 at tt (low band, VTUNE 1.2 V, 60 ns, with `ota_tail`'s pair, load, pull-down and shift nodes written to the raw file) shows the pair fully steered before the onset (55 mV across the P-side degeneration, 3 mV across the N side, TAIL 0.13 V under VTAIL_REF), MIRROR slewing at 12 to 18 mV/ns from 15 to 40 ns, and the tail current ramping at 0.09 to 0.13 mA/ns in the tune records, so the ramp is no longer the limit. The slow part is the small-signal approach once TAIL is within about 20 mV of VTAIL_REF: the loops bench reads the tail loop crossing at 8.6 to 12.2 MHz, with 0.27 mS of OTA transconductance on 1.94 pF, 8.7 mS of mirror transconductance and about 36 ohm from tail current to TAIL (the pnoise bench's dTAIL/dI at ff_hot). Raising the transconductance would shorten the approach, but the same bench reads only 41.8 degrees of margin at ff_hot and 51.0 at ss_hot at those crossings, so a lag below 20 MHz that the mirror's 76 to 87 MHz pole does not explain must be found first. amp_settle, spur and tail_loop_margin stay pending on it.
