@@ -255,9 +255,9 @@ repeated with the same figures.
      - Scratch tune runs (low band, VTUNE 1.2 V): MIRROR at its floor 8 ns after EN and tail
        current from the edge on, the tank starting 30 to 35 ns after EN at tt and ff and 45 ns
        at ss_hot, against 55 and 110 ns before. Commit 2df2ba6: start-up at ss_cold 33.8 to
-       77.6 ns (row 100 ns), and from TAIL held high 33.8 and 71.5 ns. Open: the ramp stays at
-       0.05 to 0.08 mA/ns and the tail loop approaches its set point with a time constant near
-       25 ns, so the low band, where the tail current climbs to 5 to 6 mA, is not settled by the
+       77.6 ns (row 100 ns), and from TAIL held high 33.8 and 71.5 ns. Open: the ramp reaches
+       0.15 mA/ns at tt (scratch run with the tail devices' currents written), above the 0.1 mA/ns
+       of this case, and the tail loop approaches its set point with a time constant near 25 ns, so the low band, where the tail current climbs to 5 to 6 mA, is not settled by the
        window (two attempts to separate ramp and loop in ``doc/failures.md``).
    * - C3
      - The onset overshoots and the window is not settled.

@@ -273,6 +273,7 @@ stood when this datasheet was generated.
 | vco:spec:phase_noise_mid | -102.8 dBc/Hz worst (ss_hot, low band; row at most -106 dBc/Hz), -103.2 and -103.4 at ss_cold, model estimate, where the tail current's FM term sets the figure; -108.3 to -110.9 at tt and the fast corners; no figure at ss_hot and ff_hot, high band (.noise deck failed) |
 | vco:spec:model_agreement | met at 24 of 30 points (0.31 to 0.88%); no figure at six points: the operating point of the transient or core deck fails at five fast-corner points, and the core's table does not settle within its drive at ss_cold, high band, VTUNE 1.2 V |
 | fault_phase_noise | no circuit slip tried moves the model's phase noise past phase_noise_mid at tt in both bands, and the row itself misses at ss_hot, so no fault can turn it from passing to failing (doc/failures.md) |
+| tail_ramp | the tail current ramps at up to 0.15 mA/ns at tt after EN (scratch tune run of commit 2df2ba6), above the start-up plan's 0.1 mA/ns; no locked row reads it |
 | curves | make curves (tuning, amplitude and phase-noise curves from the model) and the datasheet's plots are not built |
 | cpu_budget | tune 110 ns a run (budget 2 CPU-min), startup 150 ns, loops 197 ns, model up to 80 CPU-s and pnoise up to the bench's 5 minutes; the whole run is over 240 CPU-min (README.md) |
 | buffer_current | the buffer still takes about 8.6 mA; it is not yet sized from its load at ss_hot |
