@@ -145,8 +145,10 @@ Findings
    * - S4
      - The tail loop's ramp, bandwidth and linear range contradict each other.
      - moderate
-     - ``ota_tail`` has its own figures: about 0.26 mS, +-20 uA limit at about 75 mV of error,
-       1.94 pF, 20 MHz loop. ``ota_cm`` keeps 0.6 V of linear range and 36 MHz or more.
+     - ``ota_tail`` has its own figures: about 0.27 mS, +-30 uA limit at about 0.1 V of error,
+       1.94 pF. In commit 2df2ba6 the loops bench reads the tail loop crossing at only 8.6 to
+       12.2 MHz, under the 20 MHz that was planned. ``ota_cm`` keeps 0.6 V of linear range and
+       36 MHz or more.
      - Block benches (scratch), ``loops``.
 
 Runs at the typical corner

@@ -32,8 +32,8 @@ def write_raw(path, vectors, truncate=0):
     return path
 
 
-def tank_record(tmp_path, invert=False, sideband=None, name="tune.raw"):
-    case = CASES["sine"]
+def tank_record(tmp_path, invert=False, sideband=None, name="tune.raw", case=None):
+    case = case or CASES["sine"]
     time = np.arange(0, case["duration_s"], case["step_s"])
     phase = 2 * np.pi * case["frequency_hz"] * time
     half = case["amplitude_v"] / 2
@@ -108,16 +108,7 @@ def test_clean_sine_has_no_spur(tmp_path):
 
 def test_coarse_grid_has_no_spur(tmp_path):
     print("extract: clean sine on the tune bench's 2 ps grid")
-    case = CASES["coarse_sine"]
-    time = np.arange(0, 20e-9, case["step_s"])
-    wave = 0.3 * np.sin(2 * np.pi * case["frequency_hz"] * time)
-    path = write_raw(tmp_path / "coarse.raw", {
-        "time": time,
-        "v(xvco.tankp)": 1.47 + wave,
-        "v(xvco.tankn)": 1.47 - wave,
-        "v(outp)": 1.0 + wave,
-        "v(outn)": 1.0 - wave,
-    })
+    path = tank_record(tmp_path, name="coarse.raw", case=CASES["coarse_sine"])
     figures = extract.tune_figures(path, settle=2e-9)
     assert figures["spur_dbc"] < -70
 

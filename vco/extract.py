@@ -172,8 +172,8 @@ def amplitude(time, signal):
 def cubic_resample(time, signal, uniform):
     """Four-point Lagrange interpolation on the simulator's own time points.
 
-    Linear interpolation of a 20 GHz sine on a 2 ps grid errs by up to 0.9% of the amplitude, in a
-    pattern that beats with the grid and reads as spurs near -42 dBc; the cubic error is under 1e-4.
+    Linear interpolation of a 21 GHz sine on a 2 ps grid errs by up to 0.9% of the amplitude, in a
+    pattern that beats with the grid; the cubic error is under 2e-4 of the amplitude.
     """
     if len(time) < 4:
         raise RawError("too few time points to interpolate")
@@ -191,7 +191,7 @@ def cubic_resample(time, signal, uniform):
 
 
 def blackman_harris(count):
-    """Four-term window: its sidelobes sit 92 dB down, where a Hann window's reach -50 dB four bins
+    """Four-term window with sidelobes 92 dB down. A Hann window's leakage reaches -50 dBc four bins
     from a carrier that does not fill a whole number of cycles."""
     angle = 2 * np.pi * np.arange(count) / count
     return 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)

@@ -34,7 +34,7 @@ schematics. The rows that are not met yet are listed in `signoff/pending`.
 | vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 206 fF across the primary |
 | tune_net | `cells/tune_net.sp`, drawn by `layout/tune_net.py` | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
 | bias | `cells/bias.sp` | IREF leg, EN gating, tail mirror (4 legs of Nx = 4, 75 ohm rppd each, npn beta-helper at 0.4 mA), 75 uA TAIL floor, VB12 replica amplifier, VTAIL_REF and VCM_REF string, OTA and buffer currents |
-| ota_tail | `cells/ota_tail.sp` | degenerated npn OTA, PMOS source-follower level shift, +-20 uA output limit into 1.94 pF, floor that tracks the mirror onset |
+| ota_tail | `cells/ota_tail.sp` | degenerated npn OTA, PMOS source-follower level shift, +-30 uA output limit into 1.94 pF, floor that tracks the mirror onset |
 | ota_cm | `cells/ota_cm.sp` | degenerated npn OTA, output-side level shift, 1.73 pF, SC keeper while disabled, tail delayed behind the cascode gate at enable |
 | buffer | `cells/buffer.sp` | emitter followers behind a capacitive divider, 4 mA degenerated sinks, switched rail |
 | coil | `models/coil.sp` | lumped three-winding transformer model, Q = 15 at 20 GHz, k = 0.8 |
@@ -103,8 +103,8 @@ Figures from the clean-clone .ci/run of commit 2df2ba6, as in `doc/datasheet.md`
 
 <!-- results end -->
 
-In the clean-clone run of commit 2df2ba6, every point of every corner oscillates within the tune
-record, with 0.62 to 0.89 V of tank amplitude and the tail current between 2.1 and 6.1 mA. At tt
+In the clean-clone run of commit 2df2ba6 (vco_core and tune_net extracted, the other blocks
+schematic), every point of every corner oscillates within the tune record, with 0.62 to 0.89 V of tank amplitude and the tail current between 2.1 and 6.1 mA. At tt
 the extracted low band spans 17.20 to 19.82 GHz and the high band 18.82 to 22.42 GHz. The tail
 loop still approaches its set point slowly where the tail current must climb to 5 or 6 mA, so the
 amplitude moves up to 9.2% within the window in the low band and at ss_hot (`doc/failures.md`),

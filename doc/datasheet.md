@@ -265,11 +265,11 @@ stood when this datasheet was generated.
 | Key | Reason |
 |---|---|
 | vco:spec:spur | -47.1 dBc worst (ss_hot, low band, VTUNE 1.2 V, window still moving 9.2%); -54.6 to -90.6 dBc at the other 29 points (project row at most -50 dBc) |
-| vco:spec:amp_settle | 9.2% worst (ss_hot, low band, VTUNE 1.2 V), 12 of 30 points over 1%, ten in the low band (tt, ss_cold, ss_hot, ff_hot) and two in the high band at ss_hot, where the tail current must climb furthest (3.6 to 5.9 mA); the tail loop's approach after the ramp has a time constant near 25 ns (doc/failures.md) |
+| vco:spec:amp_settle | 9.2% worst (ss_hot, low band, VTUNE 1.2 V), 12 of 30 points over 1%, ten in the low band (tt, ss_cold, ss_hot, ff_hot) and two in the high band at ss_hot, where the tail current must climb furthest (3.6 to 6.0 mA); the tail loop's approach after the ramp has a time constant near 25 ns (doc/failures.md) |
 | vco:spec:tail_loop_margin | 41.8 deg at ff_hot and 51.0 deg at ss_hot (row at least 55 deg); 71 to 93 deg at tt, ss_cold and ff_cold, crossings 8.6 to 12.2 MHz |
 | vco:spec:mirror_feedthrough | 3.61 mS at ss_hot (project row at most 3 mS); 2.26 to 2.88 mS at the other corners |
 | vco:spec:mirror_bandwidth | 76 to 87 MHz over the corners (project row at least 100 MHz); the ceiling device shows about 10 kohm at the mirror input node |
-| vco:spec:phase_noise | model estimate; -107.6 to -125.2 dBc/Hz at the 16 of 20 points that gave a figure (row at most -106 dBc/Hz); no figure at ff_cold and ff_hot, high band, VTUNE 2.2 V, where the bench's ideal-loop search finds the tail at its floor, and at two ff_hot points whose .noise run did not finish within the bench's limit |
+| vco:spec:phase_noise | model estimate; -107.6 to -125.2 dBc/Hz at the 16 of 20 points that gave a figure (row at most -106 dBc/Hz); no figure at ff_cold and ff_hot, high band, VTUNE 2.2 V, where the bench's ideal-loop search finds the tail at its floor, and at two ff_hot points whose .noise deck fails its operating-point stepping and whose transient fallback runs past the bench's 5 minutes |
 | vco:spec:phase_noise_mid | -102.8 dBc/Hz worst (ss_hot, low band; row at most -106 dBc/Hz), -103.2 and -103.4 at ss_cold, model estimate, where the tail current's FM term sets the figure; -108.3 to -110.9 at tt and the fast corners; no figure at ss_hot and ff_hot, high band (.noise deck failed) |
 | vco:spec:model_agreement | met at 24 of 30 points (0.31 to 0.88%); no figure at six points: the operating point of the transient or core deck fails at five fast-corner points, and the core's table does not settle within its drive at ss_cold, high band, VTUNE 1.2 V |
 | fault_phase_noise | no circuit slip tried moves the model's phase noise past phase_noise_mid at tt in both bands, and the row itself misses at ss_hot, so no fault can turn it from passing to failing (doc/failures.md) |

@@ -159,3 +159,7 @@ The fixed capacitor across the primary went from 196 to 206 fF (11.7 um a side, 
 ## Tail loop speed after the fixes
 
 A scratch tune run of commit 2df2ba6 at tt (low band, VTUNE 1.2 V, 60 ns, with `ota_tail`'s pair, load, pull-down and shift nodes written to the raw file) shows the pair fully steered before the onset (55 mV across the P-side degeneration, 3 mV across the N side, TAIL 0.13 V under VTAIL_REF), MIRROR slewing at 12 to 18 mV/ns from 15 to 40 ns, and the tail current ramping at 0.15 mA/ns from 25 to 30 ns and 0.11 to 0.13 mA/ns up to 50 ns (5 ns averages of the tail devices' collector currents in that run). The ramp is therefore no longer the limit, and it now runs above the 0.1 mA/ns that the start-up plan allows for the common-mode loop to follow the onset; vce_peak stays at or under 1.57 V over the corner run. The slow part is the small-signal approach once TAIL is within about 20 mV of VTAIL_REF: the loops bench reads the tail loop crossing at 8.6 to 12.2 MHz, with 0.27 mS of OTA transconductance on 1.94 pF, 8.7 mS of mirror transconductance and about 36 ohm from tail current to TAIL (the pnoise bench's dTAIL/dI at ff_hot). Raising the transconductance would shorten the approach, but the same bench reads only 41.8 degrees of margin at ff_hot and 51.0 at ss_hot at those crossings, so a lag below 20 MHz that the mirror's 76 to 87 MHz pole does not explain must be found first. amp_settle, spur and tail_loop_margin stay pending on it.
+
+## Model bench without a figure at five fast-corner points
+
+In the clean-clone `.ci/run` of commit 2df2ba6 the model bench gives no figure at ff_cold (high band, VTUNE 2.2 V; low band, VTUNE 1.2 V) and ff_hot (high band, VTUNE 0.2 and 2.2 V; low band, VTUNE 2.2 V). Its logs show three failures of the simulator, not of the circuit's figures: the core deck's operating point finds a singular matrix at the buffer's tap nodes (TAPP or TAPN) at the three ff_hot points, the core deck's transient stops on a time step too small in the tail mirror's npns at ff_cold, high band, and the whole-VCO transient's operating point stops on Q3A at ff_cold, low band. Those decks drive the core through the buffer from ideal sources at the transient's waveforms, so a starting point (.nodeset) for the buffer's taps and the mirror, taken from the transient, is the next step; the bench was not changed after that run. The sixth point (ss_cold, high band, VTUNE 1.2 V) fails the bench's own check that the core's admittance settles within its drive.
