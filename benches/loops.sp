@@ -1,6 +1,25 @@
 VCO bias-loop gain while oscillating
-.param band=0 vtune=2.2 injtail=0 injcm=0 inoise=9u
+.param band=0 vtune=2.2 inoise=9u tnoise=15n
+.param ainj=2m tinj=5n tstart=65n tstop=145n
+.param ft1=12.5meg ft2=37.5meg ft3=62.5meg ft4=87.5meg
+.param fc1=25meg fc2=50meg fc3=75meg fc4=125meg
+.param injtail={ainj} injcm={ainj}
 .include cells/vco_top.sp
+
+* tone plan for the extractor
+* The window holds whole periods of every tone (12.5 MHz grid, 80 ns) and opens 60 ns after tinj.
+.csparam plan_ainj={ainj}
+.csparam plan_tinj={tinj}
+.csparam plan_tstart={tstart}
+.csparam plan_tstop={tstop}
+.csparam plan_ft1={ft1}
+.csparam plan_ft2={ft2}
+.csparam plan_ft3={ft3}
+.csparam plan_ft4={ft4}
+.csparam plan_fc1={fc1}
+.csparam plan_fc2={fc2}
+.csparam plan_fc3={fc3}
+.csparam plan_fc4={fc4}
 
 * supply and bench pins
 VCC VCC 0 {vdd}
@@ -13,30 +32,39 @@ RBAND BANDS BAND 1k
 VTUNES VTUNES 0 {vtune}
 RTUNE VTUNES VTUNE 1k
 
-* device under test, injection tones of 15, 30 and 60 MHz from 100 ns
-XVCO VCC 0 IREF EN BAND VTUNE OUTP OUTN vco_top injtail={injtail} injcm={injcm} tinj=100n
+* device under test with both loops' tones
+XVCO VCC 0 IREF EN BAND VTUNE OUTP OUTN vco_top injtail={injtail} injcm={injcm} tinj={tinj}
++ ft1={ft1} ft2={ft2} ft3={ft3} ft4={ft4} fc1={fc1} fc2={fc2} fc3={fc3} fc4={fc4}
 CLOADP OUTP 0 50f
 CLOADN OUTN 0 50f
 RLOAD OUTP OUTN 1k
 
-* tank noise to start the oscillation
-INOISE xvco.tankp xvco.tankn dc 0 trrandom(2 10p 30n {inoise} 0)
+* tank noise, 10 ps samples
+* It starts 10 ns after the EN edge as in the tune bench. The tones start with the EN edge, so that
+* the window opens 60 ns later, and the extractor's check that both runs agree before the tones then
+* covers the operating point only.
+INOISE xvco.tankp xvco.tankn dc 0 trrandom(2 10p {tnoise} {inoise} 0)
 
 .option method=trap reltol=1e-3
 .control
-* tail loop, common-mode loop closed
-alterparam injtail = 3m
-reset
-save v(xvco.tail) v(xvco.tailsense)
-tran 2p 197n 0 2p
-write loops_tail.raw v(xvco.tail) v(xvco.tailsense)
+echo "loops_plan tail_tones_hz $&plan_ft1 $&plan_ft2 $&plan_ft3 $&plan_ft4"
+echo "loops_plan cm_tones_hz $&plan_fc1 $&plan_fc2 $&plan_fc3 $&plan_fc4"
+echo "loops_plan amplitude_v $&plan_ainj"
+echo "loops_plan tones_from_s $&plan_tinj"
+echo "loops_plan window_s $&plan_tstart $&plan_tstop"
 
-* common-mode loop, tail loop closed
+* both loops injected
+save v(xvco.tankp) v(xvco.tankn) v(xvco.tail) v(xvco.tailsense) v(xvco.pc) v(xvco.pcsense)
+tran 2p $&plan_tstop 0 2p
+write loops_inj.raw v(xvco.tankp) v(xvco.tankn) v(xvco.tail) v(xvco.tailsense) v(xvco.pc) v(xvco.pcsense)
+
+* reference run without tones
+* reset restarts trrandom from the seed, so the tank noise repeats.
 alterparam injtail = 0
-alterparam injcm = 5m
+alterparam injcm = 0
 reset
-save v(xvco.pc) v(xvco.pcsense)
-tran 2p 197n 0 2p
-write loops_cm.raw v(xvco.pc) v(xvco.pcsense)
+save v(xvco.tankp) v(xvco.tankn) v(xvco.tail) v(xvco.tailsense) v(xvco.pc) v(xvco.pcsense)
+tran 2p $&plan_tstop 0 2p
+write loops_ref.raw v(xvco.tankp) v(xvco.tankn) v(xvco.tail) v(xvco.tailsense) v(xvco.pc) v(xvco.pcsense)
 .endc
 .end

@@ -48,7 +48,7 @@ alterparam inoise = $&sd
 alterparam enop = 0
 reset
 save v(xvco.tankp) v(xvco.tankn)
-tran 1p 150n 0 1p
+tran 2p 100n 0 2p
 write startup.raw v(xvco.tankp) v(xvco.tankn)
 .endc
 .end

@@ -1,5 +1,5 @@
 VCO tuning run from an EN edge
-.param band=1 vtune=1.2 inoise=9u tnoise=15n
+.param band=1 vtune=1.2 inoise=9u tnoise=15n record=100n window=25n
 .include cells/vco_top.sp
 
 * supply and bench pins
@@ -24,15 +24,19 @@ RLOAD OUTP OUTN 1k
 * 10 ns after the EN edge, when the tail current begins its ramp, well before the start-up threshold.
 INOISE xvco.tankp xvco.tankn dc 0 trrandom(2 10p {tnoise} {inoise} 0)
 
+.csparam record_length={record}
+.csparam window_length={window}
+
 .option method=trap reltol=1e-3
 .include benches/tail.inc
 .control
 save v(xvco.tankp) v(xvco.tankn) v(outp) v(outn) v(iref) i(vcc) all
-tran 2p 110n 0 2p
+save @n.xvco.xotat.xmfloor.nsg13_hv_nmos[ids] @q.xvco.xbias.xql.qnpn13g2[ic]
+tran 2p $&record_length 0 2p
 
-* settled window, the last 30 ns
-let window_start = 80n
-let window_stop = 110n
+* settled window at the end of the record
+let window_stop = record_length
+let window_start = record_length - window_length
 meas tran icc avg i(vcc) from=$&window_start to=$&window_stop
 meas tran vsupply avg v(vcc) from=$&window_start to=$&window_stop
 meas tran viref avg v(iref) from=$&window_start to=$&window_stop
@@ -48,8 +52,24 @@ meas tran vmirror_avg avg v(xvco.mirror) from=$&window_start to=$&window_stop
 echo "bias: tc $&vtc_avg tail $&vtail_avg pc $&vcm_avg"
 echo "mirror_v = $&vmirror_avg"
 
+* start-up floor current while settled, so that regulation can be told from the floor
+let floor_current = abs(@n.xvco.xotat.xmfloor.nsg13_hv_nmos[ids])
+meas tran floor_peak max floor_current from=$&window_start to=$&window_stop
+let floor_ua = floor_peak * 1e6
+echo "floor_ua = $&floor_ua"
+
 * tank, load and bias nodes for the extractor and for reading
-write tune.raw v(xvco.tankp) v(xvco.tankn) v(outp) v(outn) v(xvco.tail) v(xvco.xbias.tail_base) v(xvco.mirror) v(xvco.sc) v(xvco.vb12)
+write tune.raw v(xvco.tankp) v(xvco.tankn) v(outp) v(outn) v(xvco.tail) v(xvco.xbias.tail_base) v(xvco.mirror) v(xvco.sc) v(xvco.vb12) v(xvco.xotat.floorg) v(xvco.xotat.timer) v(xvco.vtail_ref)
 .endc
 .include benches/vce.inc
+
+.control
+* distance from the mirror's ceiling, 256 times the ceiling reference's current
+let ilimit = @q.xvco.xbias.xql.qnpn13g2[ic]
+meas tran ilimit_avg avg ilimit from=$&window_start to=$&window_stop
+let ceiling_ma = 256 * ilimit_avg * 1000
+let ceiling_margin_pct = 100 * (ceiling_ma / itail_ma - 1)
+echo "ceiling_ma = $&ceiling_ma"
+echo "ceiling_margin_pct = $&ceiling_margin_pct"
+.endc
 .end

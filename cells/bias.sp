@@ -34,49 +34,49 @@ XQFL TAIL FLOOR_GATE FLOOR_EMITTER VSS npn13G2 Nx=1 ; 75 uA, npn adds a few fF t
 XRFL FLOOR_EMITTER VSS VSS rppd w=1u l=4.9u ; 1.33 kohm, 0.1 V, saturated from 0.3 V
 
 * mirror input
-XMV INPUT_DRAIN MIRROR INPUT_SOURCE VSS sg13_hv_nmos w=5u l=0.45u ; MIRROR input, no gate current, narrow drain keeps the input pole high
-XRV INPUT_SOURCE INPUT_SWITCH VSS rppd w=0.5u l=18.6u ; 9.6 kohm, 10 mS after the 128 gain
+XMV INPUT_DRAIN MIRROR INPUT_SOURCE VSS sg13_hv_nmos w=20u l=0.45u ng=2 ; MIRROR input, no gate current
+XRV INPUT_SOURCE INPUT_SWITCH VSS rppd w=1u l=6.95u ; 1.8 kohm, 8 to 10.6 mS from 1.8 to 7 mA after the 32 gain
 XMSWV INPUT_SWITCH EN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 ; enable switch, thick oxide for the off state
 
 * fold and ceiling
-XMP1 FOLD_GATE FOLD_GATE VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 ; fold diode, tail over 128
-XRKA FOLD_GATE VSS VSS rhigh w=0.5u l=290u ; 2 uA keeps the fold gate biased at every EN level, 0.26 mA of tail
-XMLIM INPUT_DRAIN LIMIT_GATE FOLD_GATE FOLD_GATE sg13_hv_pmos w=20u l=0.45u ng=2 ; saturates at 55 uA, the ceiling, small for the input pole
-XMP2 MIRROR_INPUT FOLD_GATE VCC VCC sg13_hv_pmos w=80u l=0.45u ng=8 ; tail over 32, small gate load keeps the fold pole high
-XMP3 REPLICA FOLD_GATE VCC VCC sg13_hv_pmos w=160u l=0.45u ng=16 ; tail over 16
+XMP1 FOLD_GATE FOLD_GATE VCC VCC sg13_hv_pmos w=80u l=0.45u ng=8 ; fold diode, tail over 32 for a fast fold pole
+XRKA FOLD_GATE VSS VSS rhigh w=0.5u l=290u ; 2 uA keeps the fold gate biased at every EN level, 64 uA of tail
+XMLIM INPUT_DRAIN LIMIT_GATE FOLD_GATE FOLD_GATE sg13_hv_pmos w=80u l=0.45u ng=8 ; saturates at 0.3 mA, the ceiling
+XMP2 MIRROR_INPUT FOLD_GATE VCC VCC sg13_hv_pmos w=80u l=0.45u ng=8 ; tail over 32
+XMP3 REPLICA FOLD_GATE VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 ; tail over 64, small gate load on the fold
 
 * ceiling reference
-XMR1 LIMIT_REPLICA LIMIT_REPLICA VCC VCC sg13_hv_pmos w=10u l=0.45u ; replica of the fold diode at 20 uA
-XMR2 LIMIT_GATE LIMIT_GATE LIMIT_REPLICA LIMIT_REPLICA sg13_hv_pmos w=10u l=0.45u ; replica of the ceiling device at half size
-XMCL LIMIT_GATE IREF LIMIT_CASCODE VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; cascode keeps the npn VCE low
-XQL LIMIT_CASCODE NPN_BIAS LIMIT_EMITTER VSS npn13G2 Nx=1 ; 27 uA sets the ceiling
-XRL LIMIT_EMITTER LIMIT_SWITCH VSS rppd w=1u l=14.2u ; 3.7 kohm, 27 uA for a 7 mA ceiling
-XMSWL LIMIT_SWITCH EN VSS VSS sg13_lv_nmos w=10u l=0.13u ; enable switch, 2 mV drop
+XMR1 LIMIT_REPLICA LIMIT_REPLICA VCC VCC sg13_hv_pmos w=10u l=0.45u ; fold diode over 8
+XMR2 LIMIT_GATE LIMIT_GATE LIMIT_REPLICA LIMIT_REPLICA sg13_hv_pmos w=10u l=0.45u ; ceiling device over 8
+XQL LIMIT_GATE NPN_BIAS LIMIT_EMITTER VSS npn13G2 Nx=1 ; 38 uA sets the ceiling at 256 times, V_CE down to 0.25 V at ss_cold with its beta intact
+XRL LIMIT_EMITTER VSS VSS rppd w=1u l=8.45u ; 2.2 kohm, always on, so XCL is charged before EN rises
+XCL LIMIT_GATE VCC cap_cmim w=57.7u l=57.7u ; 5 pF, reference noise rolls off from about 4 MHz. A return to the fold gate would shunt 12% of the fold current from 1 to 10 MHz.
 
 * tail mirror
 XMIR MIRROR_INPUT MIRROR_INPUT TAIL_BASE TAIL EN VCC VSS tail_mirror ; helper loop closed here, the bias_ac bench opens it
 
 * replica
 XMRF REPLICA STEADY_BIAS VCC VCC sg13_hv_pmos w=10u l=0.5u ; 25 uA floor
-XQREP REPLICA REPLICA VSS VSS npn13G2 Nx=1 ; replica of Q1 at tail over 16
+XQREP REPLICA REPLICA REPLICA_EMITTER VSS npn13G2 Nx=1 ; replica of Q1 at tail over 64
+XRREP REPLICA_EMITTER VSS VSS rppd w=1u l=3.62u ; 1 kohm, 16 mV per mA of tail flattens the set point
 
 * x sets VB12 minus VTAIL_REF as x times VBE, x = XRX2 over XRX1 plus XRX2, trim with XRX1
-XRX1 REPLICA X_TAP VSS rppd w=0.5u l=24.1u ; 12.35 kohm, 10 uA from the replica
-XRX2 X_TAP VSS VSS rppd w=0.5u l=137.6u ; 70 kohm, x = 0.85
+XRX1 REPLICA X_TAP VSS rppd w=0.5u l=12.3u ; 6.25 kohm, 22 uA from the replica
+XRX2 X_TAP VSS VSS rppd w=0.5u l=62.2u ; 31.6 kohm, x = 0.835
 
 * sum of VTAIL_REF and x VBE
-XRS1 VTAIL_REF SUM VSS rppd w=0.5u l=255.7u ; 130 kohm plus the 19 kohm source
-XRS2 X_TAP SUM VSS rppd w=0.5u l=266.3u ; 138.7 kohm plus the 10.5 kohm source
+XRS1 VTAIL_REF SUM VSS rppd w=0.5u l=137.8u ; 70 kohm plus the 4.65 kohm source, 40 MHz at the input gate
+XRS2 X_TAP SUM VSS rppd w=0.5u l=136.5u ; 69.4 kohm plus the 5.25 kohm source
 
 * VB12 amplifier
 XAMP SUM FEEDBACK FEEDBACK VB12 STEADY_BIAS VCC VSS vb12_amp ; loop closed here, the bias_ac bench opens it
 
 * reference string
-XRC1 VCC VCM_REF VSS rppd w=0.5u l=99.37u ; 50.6 kohm, 20 uA string
-XRC2 VCM_REF VTAIL_REF VSS rppd w=0.5u l=99.37u ; 50.6 kohm, VCM_REF midway
-XRC3 VTAIL_REF VSS VSS rppd w=0.5u l=58.1u ; 30.2 kohm, 0.23 of VCC keeps the tail npns out of saturation
-XCT VTAIL_REF VSS cap_cmim w=36.5u l=36.5u ; 2 pF, 38 ns
-XCCM VCM_REF VSS cap_cmim w=26u l=26u ; 1 pF, 30 ns
+XRC1 VCC VCM_REF VSS rppd w=1u l=39.8u ; 10.1 kohm, 100 uA string, stiff against the sum's load
+XRC2 VCM_REF VTAIL_REF VSS rppd w=1u l=39.8u ; 10.1 kohm, VCM_REF midway
+XRC3 VTAIL_REF VSS VSS rppd w=1u l=23.2u ; 6.04 kohm, 0.23 of VCC keeps the tail npns out of saturation
+XCT VTAIL_REF VSS cap_cmim w=57.7u l=57.7u ; 5 pF, 23 ns on the 4.65 kohm tap
+XCCM VCM_REF VSS cap_cmim w=26u l=26u ; 1 pF, 6 ns
 .ends bias
 
 * Tail mirror with its beta helper
@@ -90,20 +90,21 @@ XRH VCC HELPER_COLLECTOR VSS rppd w=2u l=13u ; 1.8 kohm keeps the helper V_CE un
 XCH HELPER_COLLECTOR VSS cap_cmim w=18u l=18u ; 0.5 pF holds the collector through the EN edge
 XRHS VCC REF_IN VSS rhigh w=0.5u l=86u ; about 4 uA keeps the helper on with EN low, so its V_CE stays under 1.6 V
 XRTB TAIL_BASE VSS VSS rppd w=1u l=9u ; 2.3 kohm, 0.4 mA helper bias holds the base to a few GHz
+XCTB TAIL_BASE VSS cap_cmim w=36.5u l=36.5u ; 2 pF divides the C_bc ripple from TAIL, the largest part of the feedthrough
 XRMT REF_IN TAIL_BASE VSS rppd w=0.5u l=590.6u ; 300 kohm defines the mirror at zero current
 XCM REF_IN VSS cap_cmim w=14u l=14u ; 0.3 pF, damps the helper loop at enable
-XQT1 TAIL TAIL_BASE TAIL_EMITTER1 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling, 16 units in all keep C_bc and C_cs low
-XRT1 TAIL_EMITTER1 TAIL_SWITCH1 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
-XMT1 TAIL_SWITCH1 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
-XQT2 TAIL TAIL_BASE TAIL_EMITTER2 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling
-XRT2 TAIL_EMITTER2 TAIL_SWITCH2 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
-XMT2 TAIL_SWITCH2 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
-XQT3 TAIL TAIL_BASE TAIL_EMITTER3 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling
-XRT3 TAIL_EMITTER3 TAIL_SWITCH3 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
-XMT3 TAIL_SWITCH3 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
-XQT4 TAIL TAIL_BASE TAIL_EMITTER4 VSS npn13G2 Nx=4 ; 1.75 mA at the ceiling
-XRT4 TAIL_EMITTER4 TAIL_SWITCH4 VSS rppd w=6u l=1.47u ; 75 ohm, 0.13 V at 1.75 mA
-XMT4 TAIL_SWITCH4 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, 28 mV at 1.75 mA
+XQT1 TAIL TAIL_BASE TAIL_EMITTER1 VSS npn13G2 Nx=4 ; 2.4 mA at the ceiling, 16 units in all keep C_bc and C_cs low
+XRT1 TAIL_EMITTER1 TAIL_SWITCH1 VSS rppd w=6u l=1.47u ; 75 ohm, 0.18 V at the ceiling
+XMT1 TAIL_SWITCH1 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, about 25 mV at the ceiling
+XQT2 TAIL TAIL_BASE TAIL_EMITTER2 VSS npn13G2 Nx=4 ; 2.4 mA at the ceiling
+XRT2 TAIL_EMITTER2 TAIL_SWITCH2 VSS rppd w=6u l=1.47u ; 75 ohm, 0.18 V at the ceiling
+XMT2 TAIL_SWITCH2 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, about 25 mV at the ceiling
+XQT3 TAIL TAIL_BASE TAIL_EMITTER3 VSS npn13G2 Nx=4 ; 2.4 mA at the ceiling
+XRT3 TAIL_EMITTER3 TAIL_SWITCH3 VSS rppd w=6u l=1.47u ; 75 ohm, 0.18 V at the ceiling
+XMT3 TAIL_SWITCH3 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, about 25 mV at the ceiling
+XQT4 TAIL TAIL_BASE TAIL_EMITTER4 VSS npn13G2 Nx=4 ; 2.4 mA at the ceiling
+XRT4 TAIL_EMITTER4 TAIL_SWITCH4 VSS rppd w=6u l=1.47u ; 75 ohm, 0.18 V at the ceiling
+XMT4 TAIL_SWITCH4 EN VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; enable switch, about 25 mV at the ceiling
 .ends tail_mirror
 
 * VB12 amplifier with its feedback divider
@@ -121,6 +122,6 @@ XMA4 AMP_OUT AMP_MIRROR VSS VSS sg13_hv_nmos w=10u l=2u ; mirror load, long for 
 XMA5 OUT AMP_OUT VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 ; output sink, 2 mS puts the second pole near 130 MHz on 2 pF
 XMA6 OUT BIAS VCC VCC sg13_hv_pmos w=60u l=0.5u ng=6 ; 150 uA output source
 XRZ AMP_OUT AMP_ZERO VSS rppd w=0.5u l=18.6u ; 9.6 kohm, zero in the left half plane
-XCC AMP_ZERO OUT cap_cmim w=12.1u l=12.1u ; 0.22 pF Miller, 25 MHz loop holds VB12 through the tail loop's settling
+XCC AMP_ZERO OUT cap_cmim w=12.1u l=12.1u ; 0.22 pF Miller, 27 MHz loop. A faster VB12 loop rang with the tail loop at 36 MHz in the running low band
 XCVB OUT VSS cap_cmim w=36.5u l=36.5u ; 2 pF takes the charge that the tank's common-mode step couples through C_bias
 .ends vb12_amp

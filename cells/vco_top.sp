@@ -1,5 +1,6 @@
 * VCO top level
-.subckt vco_top VCC VSS IREF EN BAND VTUNE OUTP OUTN injtail=0 injcm=0 finj1=15e6 finj2=30e6 finj3=60e6 tinj=0
+.subckt vco_top VCC VSS IREF EN BAND VTUNE OUTP OUTN injtail=0 injcm=0 tinj=0
++ ft1=12.5e6 ft2=37.5e6 ft3=62.5e6 ft4=87.5e6 fc1=25e6 fc2=50e6 fc3=75e6 fc4=125e6
 
 * tank transformer
 XCOIL TANKP TANKN PC SECP SECN SC TP TN TC coil
@@ -10,20 +11,23 @@ XTUNE TP TN TC VTUNE BAND VCC VSS tune_net
 
 * bias and the two loops
 XBIAS IREF EN MIRROR TAIL VB12 VTAIL_REF VCM_REF IOTA1 IOTA2 IBUF VCC VSS bias
-XOTAT VTAIL_REF TAILSENSE MIRROR IOTA1 VCC VSS ota_tail
+XOTAT VTAIL_REF TAILSENSE MIRROR IOTA1 BAND VCC VSS ota_tail
 XOTAC VCM_REF PCSENSE SC IOTA2 VCC VSS ota_cm
 
 * output buffer
 XBUF TANKP TANKN OUTP OUTN IBUF VCC VSS buffer
 
 * loop-gain injection points
-* Each is a short unless the loops bench sets an amplitude, three tones from tinj on.
-VINJT1 TAILSENSE TAILA dc 0 sin(0 {injtail} {finj1} {tinj})
-VINJT2 TAILA TAILB dc 0 sin(0 {injtail} {finj2} {tinj})
-VINJT3 TAILB TAIL dc 0 sin(0 {injtail} {finj3} {tinj})
-VINJC1 PCSENSE PCA dc 0 sin(0 {injcm} {finj1} {tinj})
-VINJC2 PCA PCB dc 0 sin(0 {injcm} {finj2} {tinj})
-VINJC3 PCB PC dc 0 sin(0 {injcm} {finj3} {tinj})
+* Each is a short unless the loops bench sets an amplitude. Four tones a loop start at tinj, the tail
+* loop's at ft1 to ft4 and the common-mode loop's at fc1 to fc4.
+VINJT1 TAILSENSE TAILI1 dc 0 sin(0 {injtail} {ft1} {tinj})
+VINJT2 TAILI1 TAILI2 dc 0 sin(0 {injtail} {ft2} {tinj})
+VINJT3 TAILI2 TAILI3 dc 0 sin(0 {injtail} {ft3} {tinj})
+VINJT4 TAILI3 TAIL dc 0 sin(0 {injtail} {ft4} {tinj})
+VINJC1 PCSENSE PCI1 dc 0 sin(0 {injcm} {fc1} {tinj})
+VINJC2 PCI1 PCI2 dc 0 sin(0 {injcm} {fc2} {tinj})
+VINJC3 PCI2 PCI3 dc 0 sin(0 {injcm} {fc3} {tinj})
+VINJC4 PCI3 PC dc 0 sin(0 {injcm} {fc4} {tinj})
 
 * estimated wire loads
 XWVB VB12 VSS cparasitic c=5f

@@ -63,6 +63,17 @@ def test_sine_frequency_and_amplitude(tmp_path):
     assert figures["out_amp_v"] == pytest.approx(case["out_amplitude_v"], rel=0.01)
 
 
+def test_window_from_the_end_of_the_record(tmp_path):
+    print("extract: window taken from the end of the record")
+    path = tank_record(tmp_path)
+    end = extract.vector(extract.transient(path), "time")[-1]
+    from_end = extract.tune_figures(path, last=end - 2e-9)
+    from_start = extract.tune_figures(path, settle=2e-9)
+    assert from_end["amp_diff_v"] == pytest.approx(from_start["amp_diff_v"], rel=1e-6)
+    with pytest.raises(extract.RawError):
+        extract.tune_figures(path, last=2 * end)
+
+
 def test_inverted_polarity_reads_the_same(tmp_path):
     print("extract: inverted polarity")
     straight = extract.tune_figures(tank_record(tmp_path), settle=2e-9)
@@ -133,9 +144,9 @@ def test_loop_gain_and_margin():
 
 
 def test_rising_loop_gain_fails():
-    tones = extract.LOOP_TONES
-    with pytest.raises(extract.RawError):
-        extract.phase_margin(tones, [0.5, 1.0, 2.0])
+    tones = (8e6, 16e6, 24e6, 40e6)
+    with pytest.raises(extract.RawError, match="below the tones"):
+        extract.phase_margin(tones, [0.5, 1.0, 2.0, 4.0])
 
 
 def test_settle_time():

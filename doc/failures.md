@@ -163,3 +163,23 @@ A scratch tune run of commit 2df2ba6 at tt (low band, VTUNE 1.2 V, 60 ns, with `
 ## Model bench without a figure at five fast-corner points
 
 In the clean-clone `.ci/run` of commit 2df2ba6 the model bench gives no figure at ff_cold (high band, VTUNE 2.2 V; low band, VTUNE 1.2 V) and ff_hot (high band, VTUNE 0.2 and 2.2 V; low band, VTUNE 2.2 V). Its logs show three failures of the simulator, not of the circuit's figures: the core deck's operating point finds a singular matrix at the buffer's tap nodes (TAPP or TAPN) at the three ff_hot points, the core deck's transient stops on a time step too small in the tail mirror's npns at ff_cold, high band, and the whole-VCO transient's operating point stops on Q3A at ff_cold, low band. Those decks drive the core through the buffer from ideal sources at the transient's waveforms, so a starting point (.nodeset) for the buffer's taps and the mirror, taken from the transient, is the next step; the bench was not changed after that run. The sixth point (ss_cold, high band, VTUNE 1.2 V) fails the bench's own check that the core's admittance settles within its drive.
+
+## Start-up floor held the loop in the running state
+
+In a scratch tune run of commit 3f31024 at tt (high band, VTUNE 2.2 V) TAIL settled at 0.579 V, 5 mV over VTAIL_REF, with 2.14 mA of tail current: ota_tail's floor follower still sourced current into MIRROR, so the OTA's output was loaded and the loop kept a fixed share of its error. The floor now lets go once the start is under way. A 1 uA copy of the OTA's reference charges 60 fF, and about 35 ns after IBIAS comes up a release device pulls the floor gate to VSS. The same point then read under 1e-20 A in the floor device over the window (`floor_ua`), with TAIL within 2 mV of VTAIL_REF. Released on its own, the floor left the high band's amplitude at 0.604 V (tt, VTUNE 2.2 V), which the set point below raises.
+
+## Set point climbed with the band's tail current
+
+With the floor released, scratch tune runs at tt read 0.604 V at 2.07 mA (high band, VTUNE 2.2 V) and 0.862 V at 5.01 mA (low band, VTUNE 0.2 V), still rising 2.3% in its window. The replica that sets VB12 ran at tail/16 with no resistance, so the set point only rose as V_T ln of the tail current, while the core's drop at the pulse peaks rose about 16 mV per mA. The replica is now fed at tail/64, off the fold gate, through 1 kohm in its emitter (16 mV per mA of tail current), and x went from 0.85 to 0.835. The same points then read 0.639 V at 2.18 mA and 0.811 V at 4.60 mA, settled to 0.4%. Most of the rest is the base divider's ratio, which is lower in the low band at VTUNE 0.2 V, so the detector asks for more tank swing there, and a resistor cannot take that out.
+
+## Summing node pulled the reference string
+
+Halving the summing resistors for a faster VB12 path made VTAIL_REF rise 17 mV over the first 100 ns at ss_hot (low band, VTUNE 1.2 V, scratch tune run with VTAIL_REF written to the raw file), because the replica's 135 mV climb during the ramp reached the 23 kohm tap of the reference string through the sum. The amplitude followed it and the window still moved 2.5%. The string now carries 100 uA (a 4.65 kohm tap with 5 pF), and the same run reads VTAIL_REF within 1.1 mV over the last 40 ns.
+
+## Ceiling reference switched off with its filter
+
+A 5 pF filter on the ceiling reference's gate kept the VCO from starting, because the reference's enable switch left the capacitor uncharged until EN, and XQL's V_CE reached 1.91 V while the tail current stayed at 0.25 mA (scratch tune run at tt, low band, VTUNE 0.2 V). The reference is now always on, 38 uA with EN low, and its cascode and switch are gone.
+
+## Buffer without its header
+
+A buffer without its enable logic and header switch, biased from its IBIAS pin alone, was tried so that it would draw no current and need no MOS devices with EN low. Its block bench met 0.46 V of swing at ss_hot, but in a scratch tune run at ff_cold (low band, VTUNE 2.2 V) its followers reached 1.64 V of V_CE at the EN edge, because the sinks came on before the followers' bias pin had risen and pulled the outputs low, and its sink current followed the npns' beta from 5.7 mA (ss_hot) to 12 mA (ff_cold). The buffer with its header was kept.
