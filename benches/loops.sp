@@ -1,13 +1,13 @@
 VCO bias-loop gain while oscillating
 .param band=0 vtune=2.2 inoise=9u tnoise=15n
-.param ainj=2m tinj=5n tstart=65n tstop=145n
-.param ft1=12.5meg ft2=37.5meg ft3=62.5meg ft4=87.5meg
-.param fc1=25meg fc2=50meg fc3=75meg fc4=125meg
+.param ainj=2m tinj=5n tstart=65n tstop=165n
+.param ft1=10meg ft2=30meg ft3=50meg ft4=70meg
+.param fc1=20meg fc2=40meg fc3=60meg fc4=90meg
 .param injtail={ainj} injcm={ainj}
 .include cells/vco_top.sp
 
 * tone plan for the extractor
-* The window holds whole periods of every tone (12.5 MHz grid, 80 ns) and opens 60 ns after tinj.
+* The window holds whole periods of every tone (10 MHz grid, 100 ns) and opens 60 ns after tinj.
 .csparam plan_ainj={ainj}
 .csparam plan_tinj={tinj}
 .csparam plan_tstart={tstart}

@@ -28,13 +28,6 @@ VHOLDCONTROL HOLDCONTROL 0 pwl(0 {hold*(1-enop)} 5n {hold*(1-enop)} 5.1n 0)
 SHOLD xvco.tail HOLDS HOLDCONTROL 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
-* starting point of the EN-high operating point, where the tail loop sits at its ceiling
-.nodeset v(xvco.mirror)={vdd-0.1} v(xvco.tail)=0.47 v(xvco.vb12)=1.34 v(xvco.sc)={vdd-0.14}
-+ v(xvco.secp)={vdd-0.14} v(xvco.secn)={vdd-0.14} v(xvco.pc)={0.6*vdd}
-+ v(xvco.tankp)={0.6*vdd} v(xvco.tankn)={0.6*vdd} v(xvco.tc)={vdd-0.33} v(xvco.tp)={vdd-0.33} v(xvco.tn)={vdd-0.33}
-+ v(xvco.xbias.tail_base)=0.97 v(xvco.xbias.fold_gate)={vdd-0.8} v(xvco.xbias.mirror_input)=1.79
-+ v(xvco.iota1)=1.13 v(xvco.iota2)=1.13 v(xvco.ibuf)=1.1
-
 .option method=trap reltol=1e-3
 .control
 * size the tank noise from the enabled operating point

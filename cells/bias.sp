@@ -62,7 +62,7 @@ XRREP REPLICA_EMITTER VSS VSS rppd w=1u l=3.62u ; 1 kohm, 16 mV per mA of tail f
 
 * x sets VB12 minus VTAIL_REF as x times VBE, x = XRX2 over XRX1 plus XRX2, trim with XRX1
 XRX1 REPLICA X_TAP VSS rppd w=0.5u l=12.3u ; 6.25 kohm, 22 uA from the replica
-XRX2 X_TAP VSS VSS rppd w=0.5u l=62.2u ; 31.6 kohm, x = 0.835
+XRX2 X_TAP VSS VSS rppd w=0.5u l=60.9u ; 30.9 kohm, x = 0.832
 
 * sum of VTAIL_REF and x VBE
 XRS1 VTAIL_REF SUM VSS rppd w=0.5u l=137.8u ; 70 kohm plus the 4.65 kohm source, 40 MHz at the input gate

@@ -1,6 +1,6 @@
 * VCO top level
 .subckt vco_top VCC VSS IREF EN BAND VTUNE OUTP OUTN injtail=0 injcm=0 tinj=0
-+ ft1=12.5e6 ft2=37.5e6 ft3=62.5e6 ft4=87.5e6 fc1=25e6 fc2=50e6 fc3=75e6 fc4=125e6
++ ft1=10e6 ft2=30e6 ft3=50e6 ft4=70e6 fc1=20e6 fc2=40e6 fc3=60e6 fc4=90e6
 
 * tank transformer
 XCOIL TANKP TANKN PC SECP SECN SC TP TN TC coil

@@ -33,8 +33,8 @@ schematics. The rows that are not met yet are listed in `signoff/pending`.
 |---|---|---|
 | vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 206 fF across the primary |
 | tune_net | `cells/tune_net.sp`, drawn by `layout/tune_net.py` | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
-| bias | `cells/bias.sp` | IREF leg, EN gating, tail mirror (4 legs of Nx = 4, 75 ohm rppd each, npn beta-helper at 0.4 mA), 75 uA TAIL floor, VB12 replica amplifier, VTAIL_REF and VCM_REF string, OTA and buffer currents |
-| ota_tail | `cells/ota_tail.sp` | degenerated npn OTA, PMOS source-follower level shift, +-30 uA output limit into 1.94 pF, floor that tracks the mirror onset |
+| bias | `cells/bias.sp` | IREF leg, EN gating, MIRROR input and tail/32 fold with a ceiling near 9.5 mA, tail mirror (4 legs of Nx = 4, 75 ohm rppd each, npn beta-helper at 0.4 mA), 75 uA TAIL floor, VB12 amplifier on a tail/64 replica with 1 kohm in its emitter, 100 uA VTAIL_REF and VCM_REF string, OTA and buffer currents |
+| ota_tail | `cells/ota_tail.sp` | degenerated npn OTA (0.42 mS, 0.55 mS with BAND high), PMOS source-follower level shift, +-30 uA output limit into 1.8 kohm and 1.94 pF, start-up floor that tracks the mirror onset and is released about 30 ns after enable |
 | ota_cm | `cells/ota_cm.sp` | degenerated npn OTA, output-side level shift, 1.73 pF, SC keeper while disabled, tail delayed behind the cascode gate at enable |
 | buffer | `cells/buffer.sp` | emitter followers behind a capacitive divider, 4 mA degenerated sinks, switched rail |
 | coil | `models/coil.sp` | lumped three-winding transformer model, Q = 15 at 20 GHz, k = 0.8 |
@@ -143,23 +143,35 @@ extracted views, and `signoff/vco_core.toml` names the core's.
 
 ## Simulation notes
 
-The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit in `tune` and
-`loops` and 1 ps in `startup`. In a scratch run of the core with ideal bias, these settings read
+The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit in `tune`,
+`loops` and `startup`. At ss_cold (low band, VTUNE 0.2 V) `startup` read t90 39.68 ns at 1 ps and
+39.81 ns at 2 ps in scratch runs. In a scratch run of the core with ideal bias, these settings read
 the frequency 0.5% low and the amplitude 3.6% low against a 0.25 ps gear run.
 
-`tune` runs 110 ns from an EN edge at 5 ns and reads its figures over the last 30 ns. Tank noise
+`tune` runs 100 ns from an EN edge at 5 ns and reads its figures over the last 25 ns. Tank noise
 for start-up comes from a `trrandom` current source across the tank with 10 ps samples, from 10 ns
 after the EN edge. Every bench's extractor fails the run when the ngspice log shows that the
 operating point needed the transient fallback. `tune` also prints the collector current of
-every npn on TAIL, the mirror legs and the 75 uA floor (`itail_ma`, from `benches/tail.inc`), MIRROR (`mirror_v`) and the amplitude change between
-the halves of its window (`amp_settle_pct`).
+every npn on TAIL, the mirror legs and the 75 uA floor (`itail_ma`, from `benches/tail.inc`), MIRROR (`mirror_v`), the amplitude change between
+the halves of its window (`amp_settle_pct`), the current of `ota_tail`'s floor device (`floor_ua`),
+and the tail current's distance below the ceiling, taken as 256 times the ceiling reference's
+current (`ceiling_margin_pct`).
 
-`startup` sizes its tank noise from a `.noise` run at the EN-high operating point and runs 150 ns.
+`startup` sizes its tank noise from a `.noise` run at the EN-high operating point and runs 100 ns,
+with the final amplitude read from 75 ns on.
 With `hold = 1` a bench switch holds TAIL at 0.8 V, above VTAIL_REF, until the EN edge.
 
 `bias_ac` breaks the beta-helper loop and the VB12 amplifier loop on bench copies of their
 sub-circuits (Middlebrook's voltage and current injection) and reads the tail mirror's admittance
-from TAIL and its bandwidth from MIRROR.
+from TAIL and its bandwidth from MIRROR at 1.8 and 7 mA of tail current, the lowest and highest
+running currents, printing the worse of the two. It also prints the ceiling (`ceiling_ma`) from a
+sweep of MIRROR.
+
+`loops` injects series tones into both loops at once (TAILSENSE to TAIL at 10, 30, 50 and 70 MHz;
+PCSENSE to PC at 20, 40, 60 and 90 MHz, 2 mV each) from the EN edge, and repeats the run without
+them from the same seed. The extractor averages both records over whole carrier cycles, reads each
+tone from their difference over 65 to 165 ns, and fails when a crossover is not bracketed by the
+tones.
 
 `model` is a command bench (`vco/model_bench.py`). At its corner and point it runs a 10 ns
 extracted transient of the whole VCO, started at the EN-high operating point with a kick into the

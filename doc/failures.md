@@ -170,7 +170,7 @@ In a scratch tune run of commit 3f31024 at tt (high band, VTUNE 2.2 V) TAIL sett
 
 ## Set point climbed with the band's tail current
 
-With the floor released, scratch tune runs at tt read 0.604 V at 2.07 mA (high band, VTUNE 2.2 V) and 0.862 V at 5.01 mA (low band, VTUNE 0.2 V), still rising 2.3% in its window. The replica that sets VB12 ran at tail/16 with no resistance, so the set point only rose as V_T ln of the tail current, while the core's drop at the pulse peaks rose about 16 mV per mA. The replica is now fed at tail/64, off the fold gate, through 1 kohm in its emitter (16 mV per mA of tail current), and x went from 0.85 to 0.835. The same points then read 0.639 V at 2.18 mA and 0.811 V at 4.60 mA, settled to 0.4%. Most of the rest is the base divider's ratio, which is lower in the low band at VTUNE 0.2 V, so the detector asks for more tank swing there, and a resistor cannot take that out.
+With the floor released, scratch tune runs at tt read 0.604 V at 2.07 mA (high band, VTUNE 2.2 V) and 0.862 V at 5.01 mA (low band, VTUNE 0.2 V), still rising 2.3% in its window. The replica that sets VB12 ran at tail/16 with no resistance, so the set point only rose as V_T ln of the tail current, while the core's drop at the pulse peaks rose about 16 mV per mA. The replica is now fed at tail/64, off the fold gate, through 1 kohm in its emitter (16 mV per mA of tail current), and x went from 0.85 to 0.832. The same points then read 0.639 V at 2.18 mA and 0.811 V at 4.60 mA, settled to 0.4%. Most of the rest is the base divider's ratio, which is lower in the low band at VTUNE 0.2 V, so the detector asks for more tank swing there, and a resistor cannot take that out.
 
 ## Summing node pulled the reference string
 
@@ -183,3 +183,23 @@ A 5 pF filter on the ceiling reference's gate kept the VCO from starting, becaus
 ## Buffer without its header
 
 A buffer without its enable logic and header switch, biased from its IBIAS pin alone, was tried so that it would draw no current and need no MOS devices with EN low. Its block bench met 0.46 V of swing at ss_hot, but in a scratch tune run at ff_cold (low band, VTUNE 2.2 V) its followers reached 1.64 V of V_CE at the EN edge, because the sinks came on before the followers' bias pin had risen and pulled the outputs low, and its sink current followed the npns' beta from 5.7 mA (ss_hot) to 12 mA (ff_cold). The buffer with its header was kept.
+
+## Floor release in the middle of the settling
+
+The first release timer (1 uA on 60 fF) turned the release device on only near 0.95 V, about 60 ns after the EN edge, and the floor device's C_gs then stepped MIRROR down while the low band was settling: a scratch tune run at tt (low band, VTUNE 2.2 V, floor gate and timer written to the raw file) read the amplitude falling 2.5% between 70 and 85 ns. The timer now charges at 2.5 uA, so the release comes about 30 ns after the edge while MIRROR is still slewing up.
+
+## Faster VB12 loop rang with the tail loop
+
+With the VB12 amplifier's Miller capacitor at 0.15 pF (35 MHz loop) the running low band rang at about 36 MHz with a slow decay: in a scratch tune run at tt (low band, VTUNE 2.2 V) the amplitude swung 0.713, 0.664, 0.697 and 0.679 V at 40, 56, 68 and 84 ns, with VB12, TAIL and SC moving together, because TAIL follows VB12 one for one and the replica path closes the tail loop through the VB12 amplifier. With 0.22 pF (27 MHz) the same run settled by 68 ns; halving the summing resistors' speed instead made the ringing worse.
+
+## Faster tail ramp stressed the core at the slow cold corner
+
+An OTA tail of 60 uA (0.3 mA/ns of tail current) settled the low band at ss_hot to 0.6 to 0.9% within 100 ns, but a scratch tune run at ss_cold (low band, VTUNE 0.2 V) read 1.63 V on Q3. The tank's common mode sagged to 0.93 V before `ota_cm` woke, about 20 ns after the EN edge, and the amplitude grew while it was low. Holding SC at 0.85 VCC while disabled brought ss_cold to 1.58 V but put 1.61 V on Q2 at ff_cold (low band, VTUNE 0.2 V), where `ota_cm` overshot to 2.41 V at the onset. The OTA tail went back to 30 uA (0.15 mA/ns) and SC to 0.75 VCC, which keeps vce_peak at every corner and leaves amp_settle open at the slow corners. A common-mode loop that wakes with the tail current is the next step.
+
+## Low band loop gain at the slow hot corner
+
+In the low band at ss_hot TAIL moves only about 25 ohm per unit of tail current (scratch tune run at VTUNE 1.2 V, MIRROR, TAIL, VB12, the replica, the x tap and SUM written to the raw file), against about 100 ohm in the high band at tt, so the tail loop crosses near 5 MHz there and the amplitude creeps. BAND now shorts the OTA's degeneration for differential signals, which lifts its transconductance 1.3 times in the low band. A larger step (1.9 times, with the faster ramp) still left the low band at tt crossing below the high band (scratch loops runs at VTUNE 2.2 V: 82.6 degrees at 20.5 MHz against 83 degrees at 24.8 MHz), and settled ss_hot within its record, but needs the faster ramp above.
+
+## Start-up operating point held by a stale starting point
+
+In the clean-clone run of commit 6e34433 the start-up bench's EN-high operating point failed at ss_cold in the high band at VTUNE 0.2 V (gmin and source stepping, then the transient fallback, all failed), and at the same point in the low band until its `.nodeset` was moved to the new fold and mirror levels. Without any `.nodeset` the operating point converged at all eight ss_cold points of both start-up rows in scratch runs, so the bench no longer sets one.
