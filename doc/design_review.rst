@@ -359,5 +359,80 @@ worst over both bands and the three VTUNE points of that corner.
        high-TAIL state.
      - closed for the off state, open for the start-up time
    * - R16
-     - 10 mV step of VTAIL_REF: not run.
-     - open
+     - 10 mV step of VTAIL_REF: at tt (low band, VTUNE 1.2 V) TAIL follows to about 1% of the
+       step (section "Repair of the amplitude loop"); at ss_hot the step landed on the loop's
+       approach and gives no figure.
+     - closed at tt, open at ss_hot
+
+Repair of the amplitude loop
+----------------------------
+
+The corner run of the drawn core gave the findings E1 to E10, and a review of the repair plan gave
+F1 to F5. The rows below close the amplitude loop's share of them. Figures named "scratch" come
+from ``signoff sim signoff/vco.toml BENCH --corner C`` runs of the working tree (vco_core and
+tune_net extracted, the other blocks schematic) before the final sizes were fixed; figures named
+"corner run" come from the clean-clone ``.ci/run`` of commit 7439d05, with the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 40
+
+   * - #
+     - Failing case
+     - Fix
+     - Run and figure
+   * - E1
+     - The loop rests on ota_tail's floor in the high band and on the mirror's ceiling in the low
+       band, so it regulates nowhere.
+     - The floor is released about 25 ns after IBIAS comes up (a 2.5 uA timer on 60 fF turns on a
+       device that pulls the floor gate to VSS). The replica runs at tail/64, off the fold gate,
+       through 1 kohm, and x = 0.832, which flattens and raises the set point. The ceiling sits near
+       9.2 to 10 mA (tail/32 fold, reference always on with 5 pF on its gate). The
+       OTA's gain rises 1.3 times in the low band, where TAIL moves least
+       with the tail current.
+     - Corner run: floor current at most 2.5e-16 uA (ff_hot, high band, VTUNE 2.2 V) over every window (row floor_current, at most 0.3 uA);
+       ceiling at least 64.6% above the tail current (ss_hot, low band, VTUNE 1.2 V, 5.71 mA of tail current) (row ceiling_margin, at least 15%); amplitude 0.636 to 0.782 V at the corner points.
+       ``bias_ac``: ceiling 9.22 (ss_hot) to 9.96 mA (ff_cold). A tt mismatch sample in the high
+       band at VTUNE 2.2 V reads 0.586 V, which no row judges (the mismatch rows read the
+       amplitude in the low band at VTUNE 0.2 V).
+   * - E2
+     - The loops bench read its margins from a drifting, aliased and extrapolated record.
+     - One injected and one same-seed reference run for both loops; each record is averaged over
+       whole carrier cycles before the tones are read from the difference; tones on a 10 MHz
+       grid bracket both crossovers in a 100 ns window that opens 60 ns after the tones start; a
+       crossover outside the tones fails. ``tests/test_loops.py`` holds a synthetic record with a
+       known loop gain, a drift and a 45 GHz ripple.
+     - Corner run: tail loop 77.9 (ff_hot) to 85.6 degrees (ss_cold), crossing at 11.8 (ss_hot) to 33.4 MHz (ff_cold); common-mode loop 64.3 (ff_cold) to 69.7 degrees, crossing at 36.7 to 51.9 MHz. Scratch, low band at tt (VTUNE
+       2.2 V): 82.6 degrees at 20.5 MHz, under the high band's 24.8 MHz, so the high band at VTUNE
+       2.2 V stays the highest-gain point.
+   * - E4
+     - The fold pole is 60 MHz at the running current, and the replica leg loads it.
+     - The fold runs at tail/32 (XMP1 1:1 with XMP2), the mirror input at 1.8 kohm, the replica
+       off the fold gate, and 2 pF on the mirror base divides the C_bc ripple from TAIL.
+     - Corner run, ``bias_ac`` at 1.8 and 7 mA: mirror bandwidth at least 193.6 MHz and fold pole
+       at least 205.6 MHz (both ss_hot or ff_hot, 1.8 mA); feedthrough at most 1.63 mS (ss_hot);
+       helper loop at least 70.1 and VB12 loop at least 89.0 degrees.
+   * - E7
+     - CI took 51 to 57 minutes.
+     - tune 100 ns with a 25 ns window; startup at 2 ps and 100 ns; loops as one pair of 165 ns
+       runs for both loops.
+     - Corner run: 2270 s and 228.5 CPU-min for the whole ``.ci/run`` (under 240); tune 2.3 to 3.5 CPU-min a run, loops 8.3 to 10.9 a corner and pnoise up to its 5-minute time-out stay over their own budgets. Startup at ss_cold (low band, VTUNE 0.2 V, scratch): t90 39.68 ns at
+       1 ps and 39.81 ns at 2 ps (39.75 and 39.86 ns with TAIL held), so the bench now runs at
+       2 ps.
+   * - F1
+     - A loops row read at a fifth of the crossover needs a 140 to 185 ns window.
+     - The floor row shows the integration; the tones start with the EN edge.
+     - See E2.
+   * - F2
+     - At 0.1 mA/ns the low band at ss_hot needs a 125 ns record.
+     - The ramp stays at 0.15 mA/ns, which vce_peak allows at every corner; twice that rate put
+       1.63 V on Q3 at ss_cold (``doc/failures.md``).
+     - Corner run: vce_peak at most 1.573 V (ff_cold, high band, VTUNE 0.2 V); amp_settle 0.004 to 0.70% at 22 of the 30 corner points, and 1.3 to 6.6% at the other eight (ss_hot, high band at VTUNE 0.2 and 1.2 V and low band; ss_cold, low band), which stay open.
+   * - F5
+     - An open floor-current limit passes a loop with 12% residual error.
+     - Row floor_current at most 0.3 uA.
+     - See E1.
+   * - R16
+     - 10 mV step of VTAIL_REF.
+     - Scratch tune runs with 2.15 uA stepped into the 4.65 kohm tap at 100 ns (170 ns record, x = 0.835 before the last trim).
+     - tt, low band, VTUNE 1.2 V: VTAIL_REF rose 9.4 mV and TAIL 9.5 mV between 90 and 160 ns, so TAIL minus VTAIL_REF stayed at -9.1 and -9.0 mV, a residual of about 1% of the step; the amplitude moved from 0.718 to 0.726 V. At ss_hot the step landed on the loop's slow approach (TAIL still 20 mV under VTAIL_REF at 100 ns) and gives no residual.

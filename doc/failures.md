@@ -170,7 +170,7 @@ In a scratch tune run of commit 3f31024 at tt (high band, VTUNE 2.2 V) TAIL sett
 
 ## Set point climbed with the band's tail current
 
-With the floor released, scratch tune runs at tt read 0.604 V at 2.07 mA (high band, VTUNE 2.2 V) and 0.862 V at 5.01 mA (low band, VTUNE 0.2 V), still rising 2.3% in its window. The replica that sets VB12 ran at tail/16 with no resistance, so the set point only rose as V_T ln of the tail current, while the core's drop at the pulse peaks rose about 16 mV per mA. The replica is now fed at tail/64, off the fold gate, through 1 kohm in its emitter (16 mV per mA of tail current), and x went from 0.85 to 0.832. The same points then read 0.639 V at 2.18 mA and 0.811 V at 4.60 mA, settled to 0.4%. Most of the rest is the base divider's ratio, which is lower in the low band at VTUNE 0.2 V, so the detector asks for more tank swing there, and a resistor cannot take that out.
+With the floor released, scratch tune runs at tt read 0.604 V at 2.07 mA (high band, VTUNE 2.2 V) and 0.862 V at 5.01 mA (low band, VTUNE 0.2 V), still rising 2.3% in its window. The replica that sets VB12 ran at tail/16 with no resistance, so the set point only rose as V_T ln of the tail current, while the core's drop at the pulse peaks rose about 16 mV per mA. The replica is now fed at tail/64, off the fold gate, through 1 kohm in its emitter (16 mV per mA of tail current), and x went from 0.85 to 0.832. In the clean-clone run of commit 7439d05 the same points read 0.644 V at 2.21 mA and 0.782 V at 4.44 mA, settled to 0.3%. Most of the rest is the base divider's ratio, which is lower in the low band at VTUNE 0.2 V, so the detector asks for more tank swing there, and a resistor cannot take that out.
 
 ## Summing node pulled the reference string
 
@@ -203,3 +203,7 @@ In the low band at ss_hot TAIL moves only about 25 ohm per unit of tail current 
 ## Start-up operating point held by a stale starting point
 
 In the clean-clone run of commit 6e34433 the start-up bench's EN-high operating point failed at ss_cold in the high band at VTUNE 0.2 V (gmin and source stepping, then the transient fallback, all failed), and at the same point in the low band until its `.nodeset` was moved to the new fold and mirror levels. Without any `.nodeset` the operating point converged at all eight ss_cold points of both start-up rows in scratch runs, so the bench no longer sets one.
+
+## Phase noise and the model bench after the loop repair
+
+In the clean-clone run of commit 7439d05 the phase-noise estimate reads -104.7 to -105.0 dBc/Hz at tt at VTUNE 1.2 V, against -108.3 to -110.9 in the run of commit 2df2ba6, and -101.9 at ss_hot (high band). The tail current's FM term sets each figure within 1 dB, so the faster fold (tail/32 with 1.8 kohm at the mirror input) and the OTA with less degeneration put more noise on the tail current at 10 MHz than they took off. The model bench gives a figure at 12 of 30 points (0.14 to 0.81%), against 24 before: its own checks of the transient (VTUNE 60 mV off its setting, the frequency moving 0.23 to 0.53% in its window) and simulator stops at the fast corners end the others. Both rows were pending before and stay pending. The tail current's noise budget of 0.3 nA/rtHz and a model bench started from the running state are the next step.
