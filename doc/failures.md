@@ -206,4 +206,4 @@ In the clean-clone run of commit 6e34433 the start-up bench's EN-high operating 
 
 ## Phase noise and the model bench after the loop repair
 
-In the clean-clone run of commit 7439d05 the phase-noise estimate reads -104.7 to -105.0 dBc/Hz at tt at VTUNE 1.2 V, against -108.3 to -110.9 in the run of commit 2df2ba6, and -101.9 at ss_hot (high band). The tail current's FM term sets each figure within 1 dB, so the faster fold (tail/32 with 1.8 kohm at the mirror input) and the OTA with less degeneration put more noise on the tail current at 10 MHz than they took off. The model bench gives a figure at 12 of 30 points (0.14 to 0.81%), against 24 before: its own checks of the transient (VTUNE 60 mV off its setting, the frequency moving 0.23 to 0.53% in its window) and simulator stops at the fast corners end the others. Both rows were pending before and stay pending. The tail current's noise budget of 0.3 nA/rtHz and a model bench started from the running state are the next step.
+In the clean-clone run of commit 7439d05 the phase-noise estimate reads -104.7 to -105.0 dBc/Hz at tt at VTUNE 1.2 V, against -108.3 to -110.9 in the run of commit 2df2ba6, and -101.9 at ss_hot (high band). The tail current's FM term sets each figure within 1 dB. The faster fold (tail/32 with 1.8 kohm at the mirror input) and the OTA with less degeneration are the changes on that path; which device now sets the tail current's noise has not been read yet. The model bench gives a figure at 12 of 30 points (0.14 to 0.81%), against 24 before: its own checks of the transient (VTUNE 60 mV off its setting, the frequency moving 0.23 to 0.53% in its window) and simulator stops at the fast corners end the others. Both rows were pending before and stay pending. The tail current's noise budget of 0.3 nA/rtHz and a model bench started from the running state are the next step.
