@@ -1,4 +1,5 @@
 VCO tuning run from an EN edge
+* the post command in signoff/vco.toml reads the same 25 ns window
 .param band=1 vtune=1.2 inoise=9u tnoise=15n record=100n window=25n
 .include cells/vco_top.sp
 

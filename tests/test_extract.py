@@ -127,7 +127,7 @@ def test_coarse_grid_has_no_spur(tmp_path):
 def test_loop_gain_and_margin():
     print("extract: single-pole loop with extra delay")
     case = CASES["loop"]
-    tones = extract.LOOP_TONES
+    tones = (8e6, 16e6, 24e6, 40e6)
     time = np.arange(0, 1 / tones[0], 50e-12)
     forward = np.zeros_like(time)
     returned = np.zeros_like(time)

@@ -4,8 +4,8 @@ import pytest
 from vco import extract
 
 PLAN = {
-    "tail": extract.LOOP_TONES,
-    "cm": extract.CM_TONES,
+    "tail": (8e6, 16e6, 24e6, 40e6),
+    "cm": (32e6, 56e6, 96e6, 160e6),
     "tones_from": 17e-9,
     "window": (77e-9, 202e-9),
 }

@@ -169,25 +169,30 @@ def amplitude(time, signal):
     return float(np.mean(amplitudes))
 
 
+def cubic_weights(time, uniform):
+    """Index and four-point Lagrange weights on the simulator's own time points, for every node."""
+    if len(time) < 4:
+        raise RawError("too few time points to interpolate")
+    index = np.clip(np.searchsorted(time, uniform, side="right") - 1, 1, len(time) - 3)
+    nodes = [time[index + shift] for shift in (-1, 0, 1, 2)]
+    weights = []
+    for j in range(4):
+        weight = np.ones_like(uniform)
+        for m in range(4):
+            if m != j:
+                weight *= (uniform - nodes[m]) / (nodes[j] - nodes[m])
+        weights.append(weight)
+    return index, weights
+
+
 def cubic_resample(time, signal, uniform):
     """Four-point Lagrange interpolation on the simulator's own time points.
 
     Linear interpolation of a 21 GHz sine on a 2 ps grid errs by up to 0.9% of the amplitude, in a
     pattern that beats with the grid; the cubic error is under 2e-4 of the amplitude.
     """
-    if len(time) < 4:
-        raise RawError("too few time points to interpolate")
-    index = np.clip(np.searchsorted(time, uniform, side="right") - 1, 1, len(time) - 3)
-    nodes = [time[index + shift] for shift in (-1, 0, 1, 2)]
-    values = [signal[index + shift] for shift in (-1, 0, 1, 2)]
-    result = np.zeros_like(uniform)
-    for j in range(4):
-        term = values[j]
-        for m in range(4):
-            if m != j:
-                term = term * (uniform - nodes[m]) / (nodes[j] - nodes[m])
-        result = result + term
-    return result
+    index, weights = cubic_weights(time, uniform)
+    return sum(weight * signal[index + shift] for weight, shift in zip(weights, (-1, 0, 1, 2)))
 
 
 def blackman_harris(count):
@@ -235,9 +240,7 @@ def settle_time(time, signal, start, final, share=0.9):
     return float(starts[low[-1] + 1] - start)
 
 
-# loops deck's tones, window lead and reading grid
-LOOP_TONES = (8e6, 16e6, 24e6, 40e6)
-CM_TONES = (32e6, 56e6, 96e6, 160e6)
+# loops window lead and reading grid; the tones come from the deck's printed plan
 LOOP_LEAD = 60e-9
 LOOP_STEP = 100e-12
 
@@ -426,22 +429,6 @@ def check_same_start(injected, reference, names, until, step=1e-12, limit=1e-9):
                            "the reference does not repeat the injected run")
         worst = max(worst, gap)
     return worst
-
-
-def cubic_weights(time, uniform):
-    """Index and four-point Lagrange weights of cubic_resample, to share among a record's nodes."""
-    if len(time) < 4:
-        raise RawError("too few time points to interpolate")
-    index = np.clip(np.searchsorted(time, uniform, side="right") - 1, 1, len(time) - 3)
-    nodes = [time[index + shift] for shift in (-1, 0, 1, 2)]
-    weights = []
-    for j in range(4):
-        weight = np.ones_like(uniform)
-        for m in range(4):
-            if m != j:
-                weight *= (uniform - nodes[m]) / (nodes[j] - nodes[m])
-        weights.append(weight)
-    return index, weights
 
 
 def carrier_average(time, signals, tank, grid, step=0.5e-12):

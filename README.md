@@ -147,7 +147,8 @@ extracted views, and `signoff/vco_core.toml` names the core's.
 
 The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit in `tune`,
 `loops` and `startup`. At ss_cold (low band, VTUNE 0.2 V) `startup` read t90 39.68 ns at 1 ps and
-39.81 ns at 2 ps in scratch runs. In a scratch run of the core with ideal bias, these settings read
+39.81 ns at 2 ps in scratch runs (extracted core and tuning network, schematic bias, OTAs and
+buffer, before the OTA's slew went back to 30 uA). In a scratch run of the core with ideal bias, these settings read
 the frequency 0.5% low and the amplitude 3.6% low against a 0.25 ps gear run.
 
 `tune` runs 100 ns from an EN edge at 5 ns and reads its figures over the last 25 ns. Tank noise
