@@ -38,6 +38,12 @@ POINT_WORDS = {
     "hold": lambda value: "TAIL held" if value == "1" else "TAIL free",
 }
 
+# Where a row's figure was read when its row sets no point, and what no run has shown
+ROW_NOTES = {
+    "tail_loop_margin": "high band, VTUNE 2.2 V; the low band at ss_hot not shown",
+    "cm_loop_margin": "high band, VTUNE 2.2 V",
+}
+
 
 class DatasheetError(ValueError):
     pass
@@ -245,7 +251,7 @@ def where_text(where):
 
 def row_label(entry):
     spec = entry["spec"]
-    notes = []
+    notes = [ROW_NOTES[spec["name"]]] if spec["name"] in ROW_NOTES else []
     if spec.get("corners"):
         notes.append(", ".join(spec["corners"]))
     if spec.get("samples"):

@@ -109,7 +109,9 @@ In the clean-clone run of commit 7439d05 (vco_core and tune_net extracted, the o
 schematic), every corner point oscillates with 0.64 to 0.78 V of tank amplitude and 2.1 to 5.7 mA
 of tail current. `ota_tail`'s start-up floor is released at every point (at most 2.5e-16 uA in its
 device over the window), so the tail loop integrates, and the mirror's ceiling sits at least 65% above
-the tail current. Both loops hold 64 degrees or more at every corner. The amplitude still
+the tail current. Both loops hold 64 degrees or more at every corner in the high band at VTUNE
+2.2 V, where `loops` reads them. The tail loop's margin in the low band at the slow hot corner has
+not been shown. The amplitude still
 moves 1.3 to 6.6% within the window at eight slow-corner points, where the tail current climbs to
 5 to 6 mA at 0.15 mA/ns (`doc/failures.md`). The fault that swaps the secondary's dots is caught by
 function_typical, and the fault that opens Q1A's emitter strap is caught by vco_core's LVS.

@@ -93,6 +93,11 @@ EN, the tail loop ramps the tail current and the oscillation starts from noise. 
 asks for 90% of the final amplitude within 100 ns of the EN edge at the slow corner, 2.375 V and
 -20 C. The start-up rows below give the measured times.
 
+Every figure is read with VCC already at its level when EN rises, because each testbench starts
+from the DC operating point with EN low. No supply ramp has been characterised. A supply stepped
+up in nanoseconds was seen to put more than 1.6 V across npns, before and after EN rises, and to
+delay and overshoot the first start.
+
 **BAND.** BAND high turns on the 150 um switch between the two halves of the 430 fF MIM bank, which
 puts half of it differentially across the third winding and gives the low band. BAND low leaves the
 bank on its 20 kohm pull-downs and gives the high band. BAND is a static pin, and no run has
