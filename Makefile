@@ -51,9 +51,11 @@ extracted: gds
 	$(SIGNOFF) extract crossings/vco_crossings.toml vco_core
 	$(PYTHON) -m vco.merge_fingers vco_core build/extracted/vco_core.spice cells/vco_core.sp build/extracted/vco_core.merged.spice --devices npn
 
-# block benches at the crossings of supply, temperature and process, outside CI
-crossings: gds
-	$(PYTHON) -m vco.crossings
+# block benches and the whole VCO at the crossings of supply, temperature and process, and the band
+# edges at a converged time step, outside CI
+CORES ?= $(shell nproc)
+crossings: extracted
+	$(PYTHON) -m vco.crossings --cores $(CORES)
 
 # datasheet and the README's results from the last signoff runs; RUN names the run
 datasheet:

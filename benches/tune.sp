@@ -1,6 +1,6 @@
 VCO tuning run from an EN edge
 * the post command in signoff/vco.toml reads the same 25 ns window
-.param band=1 vtune=1.2 inoise=9u tnoise=15n record=100n window=25n
+.param band=1 vtune=1.2 inoise=9u tnoise=15n record=100n window=25n tmax=2p
 .include cells/vco_top.sp
 
 * supply and bench pins
@@ -27,13 +27,14 @@ INOISE xvco.tankp xvco.tankn dc 0 trrandom(2 10p {tnoise} {inoise} 0)
 
 .csparam record_length={record}
 .csparam window_length={window}
+.csparam max_step={tmax}
 
 .option method=trap reltol=1e-3
 .include benches/tail.inc
 .control
 save v(xvco.tankp) v(xvco.tankn) v(outp) v(outn) v(iref) i(vcc) all
 save @n.xvco.xotat.xmfloor.nsg13_hv_nmos[ids] @q.xvco.xbias.xql.qnpn13g2[ic]
-tran 2p $&record_length 0 2p
+tran 2p $&record_length 0 $&max_step
 
 * settled window at the end of the record
 let window_stop = record_length

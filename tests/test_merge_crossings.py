@@ -41,6 +41,15 @@ def test_crossings_table_takes_the_worst_point(tmp_path, order):
     assert "| leak | at most 3.0 mS | 3.5 mS (missed) |" in table
 
 
+def test_crossings_table_marks_corners_a_row_leaves_out():
+    print("crossings: a row set at one of two corners")
+    config = {"corner": [{"name": "hot", "process": "ss", "vdd": 2.375, "temp": 85},
+                         {"name": "cold", "process": "ff", "vdd": 2.625, "temp": -20}],
+              "spec": [{"name": "edge", "figure": "tune.fosc_ghz", "max": 17.7, "corners": ["cold"]}]}
+    table = crossings.render("x.toml", config, [("edge", "cold", 17.8, "GHz", "schematic")], "signoff sim x.toml")
+    assert "| edge | at most 17.7 GHz | not run | 17.8 GHz (missed) | extracted |" in table
+
+
 def test_crossings_missing_values_fail(tmp_path):
     with pytest.raises(SystemExit):
         crossings.read_values(tmp_path / "values.csv")
