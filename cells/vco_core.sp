@@ -21,7 +21,7 @@ XRBP BASEP VB12 VSS rppd w=4u l=7.5u    ; 500 ohm, 2 kohm let the rectified base
 XRBN BASEN VB12 VSS rppd w=4u l=7.5u    ; matched to XRBP
 
 * fixed tank capacitance
-XCP TANKP TANKN cap_cmim w=11.7u l=11.7u   ; 206 fF centres both bands with the drawn wiring of core and tune_net
+XCP TANKP TANKN cap_cmim w=12.05u l=12.05u   ; 220 fF centres both bands with the drawn wiring of core and tune_net
 
 * tail reservoir, also the amplitude detector
 XCT TAIL VSS cap_cmim w=14u l=14u   ; 300 fF, 600 fF squegged with the real tail mirror

@@ -6,7 +6,7 @@ import klayout.db as db
 # Sizes (um)
 C_TAIL = 14.0
 C_BIAS = 10.0
-C_FIXED = 11.7
+C_FIXED = 12.05
 R_BIAS_W = 4.0
 R_BIAS_L = 7.5
 NX = 2
