@@ -525,12 +525,25 @@ ITEST TANKN TANKP dc 0 ac 1
 .nodeset v(sc)={bias['sc']:.4f} v(mirror)={mirror_target:.4f} v(vb12)={bias['vb12']:.4f}
 .control
 * the servos hold each output within its OTA's input imbalance: aim once more past it
+* A failed op leaves its plot empty: stop there rather than run every analysis on it.
+let held_first = 0
+let held_second = 0
 op
+let held_first = length(v(sc))
+if held_first = 0
+  echo "held operating point failed"
+  quit 2
+end
 let mirror_aim = {2 * mirror_target:.5f} - v(mirror)
 let sc_aim = {2 * bias['sc']:.5f} - v(sc)
 alter vmirroraim dc = $&mirror_aim
 alter vscaim dc = $&sc_aim
 op
+let held_second = length(v(sc))
+if held_second = 0
+  echo "held operating point failed"
+  quit 2
+end
 let op_vb12 = v(vb12)
 let op_sc = v(sc)
 let op_mirror = v(mirror)
@@ -558,7 +571,16 @@ write tank_off.raw ztank
 .endc
 .end
 """
-    text, seconds = run_deck(folder, "noise", deck)
+    try:
+        text, seconds = run_deck(folder, "noise", deck)
+    except PnoiseError as error:
+        # retry from gmin stepping
+        # Newton from the starting point can fail on a held point that gmin stepping reaches, and which of
+        # the two succeeds changes with a millivolt of aim.
+        print(f"pnoise: noise deck failed ({error}); running it again with gmin stepping from the start",
+              file=sys.stderr)
+        deck = deck.replace(".option sparse rshunt=1e15\n", ".option sparse rshunt=1e15 noopiter\n", 1)
+        text, seconds = run_deck(folder, "noise", deck)
     names = ("op_vb12", "op_sc", "op_mirror", "op_tc", "op_itail_pin", "op_tail_sense", "op_pc_sense",
              "noise_tank", "noise_vb12", "noise_sc", "noise_tc", "noise_vtune", "noise_mirror", "noise_isense")
     figures = parse_figures(text, names)
