@@ -436,3 +436,26 @@ tune_net extracted, the other blocks schematic) before the final sizes were fixe
      - 10 mV step of VTAIL_REF.
      - Scratch tune runs with 2.15 uA stepped into the 4.65 kohm tap at 100 ns (170 ns record, x = 0.835 before the last trim).
      - tt, low band, VTUNE 1.2 V: VTAIL_REF rose 9.4 mV and TAIL 9.5 mV between 90 and 160 ns, so TAIL minus VTAIL_REF stayed at -9.1 and -9.0 mV, a residual of about 1% of the step; the amplitude moved from 0.718 to 0.726 V. At ss_hot the step landed on the loop's slow approach (TAIL still 20 mV under VTAIL_REF at 100 ns) and gives no residual.
+
+Crossing runs of the whole VCO
+------------------------------
+
+``make crossings`` runs the whole VCO (vco_core and tune_net extracted, the other blocks
+schematic) at supply crossings and at a converged time step (``crossings/vco_top_crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 40
+
+   * - #
+     - Failing case
+     - Fix
+     - Run and figure
+   * - X1
+     - ss, 2.625 V, -20 C: followers at 1.63 V, swing growing on a low tank common mode.
+     - ota_cm wakes within about 15 ns of EN, keeper at 0.85 VCC.
+     - Row vce_peak at ss_cold_high, ``doc/crossings.md``.
+   * - X2
+     - Low band bottom 17.75 GHz at ff_cold once the step converges.
+     - Fixed capacitor 207 to 220 fF.
+     - Rows low_band_bottom_fine and _finer, ``doc/crossings.md``.

@@ -31,7 +31,7 @@ schematics. The rows that are not met yet are listed in `signoff/pending`.
 
 | Block | File | Contents |
 |---|---|---|
-| vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 206 fF across the primary |
+| vco_core | `cells/vco_core.sp`, drawn by `layout/vco_core.py` | Q1 to Q4 (npn13G2, each two Nx = 2 halves drawn ABBA), C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 220 fF across the primary |
 | tune_net | `cells/tune_net.sp`, drawn by `layout/tune_net.py` | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
 | bias | `cells/bias.sp` | IREF leg, EN gating, MIRROR input and tail/32 fold with a ceiling near 9.5 mA, tail mirror (4 legs of Nx = 4, 75 ohm rppd each, npn beta-helper at 0.4 mA), 75 uA TAIL floor, VB12 amplifier on a tail/64 replica with 1 kohm in its emitter, 100 uA VTAIL_REF and VCM_REF string, OTA and buffer currents |
 | ota_tail | `cells/ota_tail.sp` | degenerated npn OTA (0.42 mS, 0.55 mS with BAND high), PMOS source-follower level shift, +-30 uA output limit into 1.8 kohm and 1.94 pF, start-up floor that tracks the mirror onset and is released about 30 ns after enable |
@@ -153,6 +153,14 @@ The benches run ngspice with `method=trap reltol=1e-3`, with a 2 ps step limit i
 buffer, before the OTA's slew went back to 30 uA). In a scratch run of the core with ideal bias, these settings read
 the frequency 0.5% low and the amplitude 3.6% low against a 0.25 ps gear run.
 
+`tune` takes its step limit as the parameter `tmax`. `make crossings` runs it on the whole VCO
+(extracted core and tuning network) at every band edge with a 0.5 ps step, at the five corners and
+at fast transistors with 2.375 V, and reads vce_peak at slow transistors with 2.625 V and -20 C
+(`crossings/vco_top_crossings.toml`, results in `doc/crossings.md`). In that run of commit 12e2d38
+the low band bottom at ff_cold reads 17.611 GHz at 0.5 ps and 17.624 GHz at 0.25 ps, 0.07% apart,
+so the 0.5 ps figures are taken as converged. The CI's 2 ps step reads the band edges 0.6 to 0.8%
+lower.
+
 `tune` runs 100 ns from an EN edge at 5 ns and reads its figures over the last 25 ns. Tank noise
 for start-up comes from a `trrandom` current source across the tank with 10 ps samples, from 10 ns
 after the EN edge. Every bench's extractor fails the run when the ngspice log shows that the
@@ -229,7 +237,7 @@ points). `signoff/pending` lists this as cpu_budget.
 Both blocks are mirror-symmetric about the differential axis, with their coil ports on the top
 edge. The exceptions are the port order of vco_core on the top edge (SECP, TANKP, SECN, TANKN from
 left to right), its single substrate tap, and tune_net's band switch, whose interleaved fingers
-take BANKP from the lower half of the strips and BANKN from the upper half. The first extraction
-put 93 fF of wiring on each of TP and TN and 34 fF on each tank node, and the fixed capacitor
-across the primary was lowered from 300 to 196 fF to re-centre the bands against it, and later
-raised to 206 fF to give the low band's bottom edge its margin at ff_cold.
+take BANKP from the lower half of the strips and BANKN from the upper half. The extraction puts
+about 93 fF of wiring on each of TP and TN and 34 fF on each tank node, and the 220 fF fixed
+capacitor across the primary places both bands against that wiring, with the band edges read at a
+converged time step (`make crossings`).

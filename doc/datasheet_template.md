@@ -33,7 +33,7 @@ block contains no logic.
 
 | Block | Contents |
 |---|---|
-| vco_core (drawn) | Q1 to Q4, C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 206 fF across the primary |
+| vco_core (drawn) | Q1 to Q4, C_bias 150 fF, R_bias 500 ohm, C_tail 300 fF, 220 fF across the primary |
 | tune_net (drawn) | 2 x 56 hv nMOS varactors, 430 fF MIM bank with a 150 um lv nMOS switch, TC divider and filter |
 | bias | IREF leg, EN gating, tail mirror with rppd degeneration and an npn beta-helper, VB12 replica amplifier, references, OTA and buffer currents |
 | ota_tail, ota_cm | degenerated npn OTAs with a level shift and dominant-pole compensation |
@@ -87,7 +87,7 @@ following corners.
 reference and the bias diode that feeds the OTA and buffer currents. An always-on leg keeps VB12
 valid, a 2 uA keep-alive holds the mirror's fold gate biased so that the tail current can start
 at once, about 4 uA keeps the mirror's beta-helper conducting so that its V_CE stays low, and a keeper
-holds SC near 0.75 VCC while ota_cm is off. The buffer senses its bias pin and turns its switched
+holds SC near 0.85 VCC while ota_cm is off. The buffer senses its bias pin and turns its switched
 rail on about 5 ns after the bias current arrives, and the rail ramps in about 10 ns. When you raise
 EN, the tail loop ramps the tail current and the oscillation starts from noise. The specification
 asks for 90% of the final amplitude within 100 ns of the EN edge at the slow corner, 2.375 V and
@@ -107,7 +107,9 @@ switched it while the block oscillates.
 0.87 VCC, and their sources and drains on VTUNE. Raising VTUNE lowers the gate-channel voltage and
 the capacitance, so the frequency rises. VTUNE is decoupled inside the block by 2 pF, and noise on it
 frequency-modulates the output, so drive it from a quiet source. The table gives the frequency at
-the ends of the VTUNE range over the corners, from the <!-- generated: run name -->.
+the ends of the VTUNE range over the corners, from the <!-- generated: run name -->. Its tune
+testbench runs at a 2 ps step, which reads the frequency about 0.8% low near 17.7 GHz, and
+`doc/crossings.md` gives every band edge at a 0.5 ps step.
 
 | Band | VTUNE = 0.2 V | VTUNE = 2.2 V |
 |---|---|---|

@@ -207,3 +207,17 @@ In the clean-clone run of commit 6e34433 the start-up bench's EN-high operating 
 ## Phase noise and the model bench after the loop repair
 
 In the clean-clone run of commit 7439d05 the phase-noise estimate reads -104.7 to -105.0 dBc/Hz at tt at VTUNE 1.2 V, against -108.3 to -110.9 in the run of commit 2df2ba6, and -101.9 at ss_hot (high band). The tail current's FM term sets each figure within 1 dB. The faster fold (tail/32 with 1.8 kohm at the mirror input) and the OTA with less degeneration are the changes on that path; which device now sets the tail current's noise has not been read yet. The model bench gives a figure at 12 of 30 points (0.14 to 0.81%), against 24 before: its own checks of the transient (VTUNE 60 mV off its setting, the frequency moving 0.23 to 0.53% in its window) and simulator stops at the fast corners end the others. Both rows were pending before and stay pending. The tail current's noise budget of 0.3 nA/rtHz and a model bench started from the running state are the next step.
+
+## Tank common mode low at the onset, slow transistors at 2.625 V
+
+At ss, 2.625 V and -20 C (VTUNE 0.2 V, `signoff sim crossings/vco_top_crossings.toml tune --corner ss_cold_high`, vco_core and tune_net extracted, with PC, VCM_REF and `ota_cm`'s cascode gate, tail gate, collectors and loads written to the raw file) Q3 and Q4 reached 1.623 V (high band) and 1.632 V (low band). The tail current flowed from about 5 ns after the EN edge and pulled the tank common mode to 1.11 to 1.17 V against VCM_REF at 1.61 V, while SC stayed at the keeper's 0.75 VCC (1.97 V) until 40 ns after the edge. `ota_cm`'s cascode gate charged on 30 uA and settled 20 ns after the edge, and its tail shield, 60 kohm and 180 fF behind the pin, let the tail current flow only after 30 ns. The swing grew from 25 ns on the low common mode, so the followers saw VCC less a low trough. The cascode gate now charges at 60 uA through shorter pMOS devices, the shield gate follows the cascode gate through 60 kohm and 50 fF, and the keeper holds SC near 0.85 VCC. Scratch runs of the same bench read 1.469 V (high band) and 1.467 V (low band) at ss_cold_high and 1.545 and 1.537 V at ff_cold (VTUNE 0.2 V), and `make crossings` on commit 12e2d38, with the fixed capacitor below, reads 1.470 and 1.464 V at ss_cold_high.
+
+Four sizings were read on the way, each in the same two runs. A 90 uA cascode gate with the shield still fed from the pin let the tail flow before the gate, so the pair saturated and VCM_REF fell from 1.611 to 1.371 V at ss_cold_high. With the shield fed from the cascode gate, that gate sat at 0.99 V with EN low at ff_cold (pMOS leakage), the shield conducted before the cascodes, and VCM_REF fell 190 mV, so the gate got a 1 Mohm bleed to VSS. With the keeper still at 0.75 VCC, a wake fast enough for ss_cold_high (1.515 V) corrected the 0.45 V step at ff_cold just as the swing grew, the common mode overshot to 1.80 V, and Q2 read 1.582 V.
+
+## Steered-off collector of ota_cm floated to the cascode gate
+
+In the same ss_cold_high runs `ota_cm`'s XQINN read 1.594 to 1.639 V while the pair was fully steered at the onset. The off side's cascode carries no current, so its source (COLN) floated up to within 50 mV of the cascode gate (2.1 V) while the shared emitters sat at 0.51 V. A 1 Mohm rhigh from each collector to TAILN now keeps about 1 uA in each cascode, and XQINN reads 1.09 V. A first try returned the bleeds to VSS, which pulled the collectors to 0 V with EN low, forward-biased the pair's base-collector junctions and stopped the simulator 20 fs into every run.
+
+## Band edges read low at the 2 ps step
+
+The low band at ff_cold (VTUNE 0.2 V) read 17.60 GHz at the tune bench's 2 ps step, 17.737 GHz at 0.5 ps and 17.750 GHz at 0.25 ps, and ff_hot 17.699 and 17.708 GHz at 0.5 and 0.25 ps (`signoff sim crossings/vco_top_crossings.toml tune --corner ff_cold,ff_hot` with `tmax` set). Trap at 2 ps reads the frequency about 0.8% low near 17.7 GHz, and the bands had been placed on the 2 ps figures, so the converged bottom edge missed its row by 0.3%. A MIM bank of 17.5 um a side in place of 16.9 um lowered the low band by 1.0% at the bottom and 1.5% at the top (2 ps), but raised amp_settle at ss_hot (low band, VTUNE 1.2 V) from 6.63 to 7.60% through the switch's loss in series with the larger bank, and was left out. The fixed capacitor across the primary went from 11.7 to 12.05 um a side (207 to 220 fF), which lowers both bands with no switch in series: `make crossings` on commit 12e2d38 reads the low band bottom at ff_cold at 17.611 GHz (0.5 ps) and 17.624 GHz (0.25 ps), and scratch runs read the low band top at ss_cold 19.153 GHz and the high band top at ss_hot 21.598 GHz at 2 ps, and amp_settle 6.34% at ss_hot (the core with the earlier `ota_cm`).
