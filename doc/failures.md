@@ -221,3 +221,11 @@ In the same ss_cold_high runs `ota_cm`'s XQINN read 1.594 to 1.639 V while the p
 ## Band edges read low at the 2 ps step
 
 The low band at ff_cold (VTUNE 0.2 V) read 17.60 GHz at the tune bench's 2 ps step, 17.737 GHz at 0.5 ps and 17.750 GHz at 0.25 ps, and ff_hot 17.699 and 17.708 GHz at 0.5 and 0.25 ps (`signoff sim crossings/vco_top_crossings.toml tune --corner ff_cold,ff_hot` with `tmax` set). Trap at 2 ps reads the frequency about 0.8% low near 17.7 GHz, and the bands had been placed on the 2 ps figures, so the converged bottom edge missed its row by 0.3%. A MIM bank of 17.5 um a side in place of 16.9 um lowered the low band by 1.0% at the bottom and 1.5% at the top (2 ps), but raised amp_settle at ss_hot (low band, VTUNE 1.2 V) from 6.63 to 7.60% through the switch's loss in series with the larger bank, and was left out. The fixed capacitor across the primary went from 11.7 to 12.05 um a side (207 to 220 fF), which lowers both bands with no switch in series: `make crossings` on commit 12e2d38 reads the low band bottom at ff_cold at 17.611 GHz (0.5 ps) and 17.624 GHz (0.25 ps), and scratch runs read the low band top at ss_cold 19.153 GHz and the high band top at ss_hot 21.598 GHz at 2 ps, and amp_settle 6.34% at ss_hot (the core with the earlier `ota_cm`).
+
+## Held operating point of the pnoise noise deck
+
+With the new `ota_cm` the pnoise bench gave no figure at ss_hot (high band, VTUNE 1.2 V): the noise deck's first held operating point converged, but the second, after the servos' aims moved by 1.1 mV (MIRROR) and 38 mV (SC), failed through gmin and source stepping on Q3A, and the deck then ran every analysis on an empty plot until the bench's time-out. The same deck with the earlier `ota_cm` converged, and with `.option noopiter` the new one converged where the earlier one failed, so the failure is the solver's path and not the circuit. The deck now quits when an operating point leaves no solution, and the bench runs it once more with `noopiter`. The point reads -102.00 dBc/Hz (`signoff sim signoff/vco.toml pnoise --corner ss_hot`, scratch copy with a longer time-out), against -101.9 dBc/Hz in the corner run of commit 7439d05.
+
+## Envelope modulation near 17.85 GHz at the fast corners
+
+In the clean-clone `.ci/run` of commit 0ab63aa the spur row reads -47.6 dBc at ff_hot (low band, VTUNE 1.2 V, 17.869 GHz), where the run of commit 7439d05 read at most -61.6 dBc at every point. In that record (extracted core and tuning network) the tank envelope is modulated by about 0.85% at 330 MHz over whole carrier cycles, TAIL, VB12, MIRROR, SC and the mirror base move at the same rate, and the sidebands sit 320 to 360 MHz from the carrier. ff_cold reads -56.1 dBc at 17.840 GHz, with sidebands 760 MHz away. The modulation follows the frequency and not the change. Scratch tune runs at ff_hot in the low band read -61.8 dBc at 17.975 GHz with the earlier fixed capacitor and -48.1 dBc with the earlier `ota_cm` and the new capacitor. The earlier capacitor read -62.6 dBc at 17.761 GHz (VTUNE 1.0 V) and -49.4 dBc at 17.837 GHz (VTUNE 1.1 V), and the new one reads -70.0 dBc at 18.152 GHz (VTUNE 1.3 V). The earlier design therefore had it too, between the points that the row samples, and lowering the low band by 0.6% moved the VTUNE 1.2 V point into a window near 17.85 GHz. There the tank carries a third harmonic of 22% and 127 mV of second harmonic in its common mode. Which resonance sets the window has not been read, and the spur row stays pending on it.
