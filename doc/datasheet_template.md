@@ -108,8 +108,9 @@ switched it while the block oscillates.
 the capacitance, so the frequency rises. VTUNE is decoupled inside the block by 2 pF, and noise on it
 frequency-modulates the output, so drive it from a quiet source. The table gives the frequency at
 the ends of the VTUNE range over the corners, from the <!-- generated: run name -->. Its tune
-testbench runs at a 2 ps step, which reads the frequency about 0.8% low near 17.7 GHz, and
-`doc/crossings.md` gives every band edge at a 0.5 ps step.
+testbench runs at a 2 ps step, which reads the band edges 0.5 to 0.8% low against the 0.5 ps
+step of `doc/crossings.md` (make crossings on commit 12e2d38, extracted), where every band edge is
+given.
 
 | Band | VTUNE = 0.2 V | VTUNE = 2.2 V |
 |---|---|---|
