@@ -458,4 +458,5 @@ schematic) at supply crossings and at a converged time step (``crossings/vco_top
    * - X2
      - Low band bottom 17.75 GHz at ff_cold once the step converges.
      - Fixed capacitor 207 to 220 fF.
-     - Rows low_band_bottom_fine and _finer, ``doc/crossings.md``.
+     - Rows low_band_bottom_fine and _finer, and spur_fine, since the 2 ps step beats with the
+       28th harmonic near 17.86 GHz, ``doc/crossings.md``.

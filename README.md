@@ -112,9 +112,9 @@ device over the window), so the tail loop integrates, and the mirror's ceiling s
 above the tail current. Both loops hold 64 degrees or more at every corner in the high band at
 VTUNE 2.2 V, where `loops` reads them. The tail loop's margin in the low band at the slow hot
 corner has not been shown. The amplitude still moves 1.0 to 6.3% within the window at eight
-slow-corner points, where the tail current climbs to 5 to 6 mA at 0.15 mA/ns, and the low band at
-ff_hot shows an envelope modulation near 17.85 GHz that puts a -47.6 dBc spur at VTUNE 1.2 V
-(`doc/failures.md`). The fault that swaps the secondary's dots is caught by function_typical, and
+slow-corner points, where the tail current climbs to 5 to 6 mA at 0.15 mA/ns. The spur row reads
+-47.6 dBc at ff_hot (low band, VTUNE 1.2 V), a beat of the 2 ps step with the carrier's 28th
+harmonic that the 0.5 ps records of `make crossings` do not show (`doc/failures.md`). The fault that swaps the secondary's dots is caught by function_typical, and
 the fault that opens Q1A's emitter strap is caught by vco_core's LVS.
 
 ## Set-up and use
@@ -161,6 +161,14 @@ at fast transistors with 2.375 V, and reads vce_peak at slow transistors with 2.
 the low band bottom at ff_cold reads 17.611 GHz at 0.5 ps and 17.624 GHz at 0.25 ps, 0.07% apart,
 so the 0.5 ps figures are taken as converged. The CI's 2 ps step reads the band edges 0.5 to 0.8%
 lower (the run of commit 0ab63aa against `make crossings`).
+
+A fixed step also adds tones of its own. Where a carrier period is close to a whole number of
+steps (28 steps of 2 ps at 17.857 GHz), the class-C current pulses drift slowly across the time
+grid, and the integration error modulates the envelope at |28 f0 - 500 GHz|. The corner run's spur
+row reads such a beat at ff_hot (low band, VTUNE 1.2 V, 17.869 GHz), so `make crossings` also
+reads the spur at 0.5 ps at ff_cold and ff_hot (row spur_fine). On the tree of commit d30cc29 it
+reads -101.2 dBc at that point and -76.1 dBc at worst (ff_hot, low band, VTUNE 0.2 V), and a
+scratch run reads the point at -74.4 dBc at 1 ps (`doc/failures.md`).
 
 `tune` runs 100 ns from an EN edge at 5 ns and reads its figures over the last 25 ns. Tank noise
 for start-up comes from a `trrandom` current source across the tank with 10 ps samples, from 10 ns

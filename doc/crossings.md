@@ -45,3 +45,4 @@ Command: `signoff sim crossings/vco_top_crossings.toml tune --samples 0 -j 8 --o
 | low_band_top_fine | at least 19.0 GHz | 19.8 GHz (met) | 19.26 GHz (met) | 19.26 GHz (met) | 20.46 GHz (met) | 20.45 GHz (met) | not run | 20.51 GHz (met) | 20.51 GHz (met) | extracted |
 | high_band_bottom_fine | at most 20.2 GHz | 18.81 GHz (met) | 18.62 GHz (met) | 18.62 GHz (met) | 18.98 GHz (met) | 19 GHz (met) | not run | 18.99 GHz (met) | 19.02 GHz (met) | extracted |
 | high_band_top_fine | at least 21.5 GHz | 22.31 GHz (met) | 21.81 GHz (met) | 21.74 GHz (met) | 22.88 GHz (met) | 22.86 GHz (met) | not run | 22.91 GHz (met) | 22.88 GHz (met) | extracted |
+| spur_fine | at most -50 dBc | not run | not run | not run | -82.96 dBc (met) | -76.07 dBc (met) | not run | not run | not run | extracted |

@@ -173,6 +173,11 @@ Every figure in the tables below comes from the clean-clone .ci/run of commit 0a
 | Net differential negative conductance of the drawn core with the coil model at 20 GHz, 2 mA tail, ideal bias | core_gneg (vco_core alone) | 15.29 | 20.03 | 25.55 | mS | at least 10 mS | extracted |
 | Differential capacitance swing at TP-TN, 20 GHz, VTUNE 0.2 V less VTUNE 2.2 V, low band | cdiff_swing (tune_net alone) | 203.1 | 215.7 | 227.8 | fF | at least 180 fF | extracted |
 
+The spur row's worst figure, at ff_hot in the low band at VTUNE 1.2 V, is a beat of the tune
+testbench's 2 ps step with the carrier's 28th harmonic and not a tone of the circuit. At a 0.5 ps
+step the same point reads -101.2 dBc, and the fast corners read -76.1 dBc at worst over both bands
+and three VTUNE points (make crossings on the tree of commit d30cc29, row spur_fine, extracted).
+
 ## Design margins
 
 The worst figure of each row is the least for a row with a minimum and the greatest for a row with
@@ -277,7 +282,7 @@ stood when this datasheet was generated.
 | Key | Reason |
 |---|---|
 | vco:spec:amp_settle | 6.32% worst (ss_hot, low band, VTUNE 1.2 V), 8 of 30 points over 1% (ss_hot in the low band and in the high band at VTUNE 0.2 and 1.2 V, ss_cold in the low band), where the tail current climbs to 3.5 to 5.7 mA at 0.15 mA/ns and the loop is still approaching at the end of the 100 ns record; 0.015 to 0.28% at the other 22 points. A ramp twice as fast settled ss_hot to 0.6 to 0.9% but put 1.63 V on Q3 at ss_cold while the common-mode loop was still waking (doc/failures.md) |
-| vco:spec:spur | -47.6 dBc at ff_hot (low band, VTUNE 1.2 V, 17.87 GHz) against -50; an envelope modulation at 330 MHz in a window near 17.85 GHz at the fast corners, which the earlier band placement also showed at VTUNE 1.1 V (-49.4 dBc), between the points that the row samples; its source is not read yet (doc/failures.md) |
+| vco:spec:spur | -47.6 dBc at ff_hot (low band, VTUNE 1.2 V, 17.87 GHz) against -50 in the corner run's 2 ps record, where a carrier period is 28 steps and the step's beat with the 28th harmonic (\|28 f0 - 500 GHz\| = 330 MHz) modulates the envelope; at 0.5 ps the same point reads -101.2 dBc, and make crossings' spur_fine reads -76.1 dBc at worst at ff_cold and ff_hot; a 1 ps step at every tune point would double the tune bench's CPU time (doc/failures.md) |
 | vco:spec:phase_noise | model estimate; met at the 18 of 20 points that give a figure (-108.9 dBc/Hz worst, ss_hot, low band, VTUNE 2.2 V); no figure in the high band at VTUNE 2.2 V at ff_cold and ff_hot, where the bench's ideal-loop search ends at the floor |
 | vco:spec:phase_noise_mid | model estimate; -102.0 dBc/Hz worst (ss_hot, high band), -102.4 and -102.7 at ss_cold, -105.1 at ss_hot in the low band, -105.8 at tt, set by the tail current's FM term (pn_fm_mirror_dbc -102.5 at the worst point) |
 | vco:spec:model_agreement | 0.19 to 0.80% at the 12 of 30 points that give a figure; no figure at 18: the transient's own checks (VTUNE off its setting by 60 mV, frequency moving 0.23 to 0.53% within its window, tail current off its setting) and simulator stops in the core and transient decks at the fast corners; the bench still compares the model with a transient near the mirror's ceiling rather than the running VCO |

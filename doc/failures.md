@@ -226,6 +226,10 @@ The low band at ff_cold (VTUNE 0.2 V) read 17.60 GHz at the tune bench's 2 ps st
 
 With the new `ota_cm` the pnoise bench gave no figure at ss_hot (high band, VTUNE 1.2 V): the noise deck's first held operating point converged, but the second, after the servos' aims moved by 1.1 mV (MIRROR) and 38 mV (SC), failed through gmin and source stepping on Q3A, and the deck then ran every analysis on an empty plot until the bench's time-out. The same deck with the earlier `ota_cm` converged, and with `.option noopiter` the new one converged where the earlier one failed, so the failure is the solver's path and not the circuit. The deck now quits when an operating point leaves no solution, and the bench runs it once more with `noopiter`. The point reads -102.00 dBc/Hz (`signoff sim signoff/vco.toml pnoise --corner ss_hot`, scratch copy with a longer time-out), against -101.9 dBc/Hz in the corner run of commit 7439d05.
 
-## Envelope modulation near 17.85 GHz at the fast corners
+## Spur from the 2 ps step near 17.86 GHz
 
-In the clean-clone `.ci/run` of commit 0ab63aa the spur row reads -47.6 dBc at ff_hot (low band, VTUNE 1.2 V, 17.869 GHz), where the run of commit 7439d05 read at most -61.6 dBc at every point. In that record (extracted core and tuning network) the tank envelope is modulated by about 0.85% at 330 MHz over whole carrier cycles, TAIL, VB12, MIRROR, SC and the mirror base move at the same rate, and the sidebands sit 320 to 360 MHz from the carrier. ff_cold reads -56.1 dBc at 17.840 GHz, with sidebands 760 MHz away. The modulation follows the frequency and not the change. Scratch tune runs at ff_hot in the low band read -61.8 dBc at 17.975 GHz with the earlier fixed capacitor and -48.1 dBc with the earlier `ota_cm` and the new capacitor. The earlier capacitor read -62.6 dBc at 17.761 GHz (VTUNE 1.0 V) and -49.4 dBc at 17.837 GHz (VTUNE 1.1 V), and the new one reads -70.0 dBc at 18.152 GHz (VTUNE 1.3 V). The earlier design therefore had it too, between the points that the row samples, and lowering the low band by 0.6% moved the VTUNE 1.2 V point into a window near 17.85 GHz. There the tank carries a third harmonic of 22% and 127 mV of second harmonic in its common mode. Which resonance sets the window has not been read, and the spur row stays pending on it.
+In the clean-clone `.ci/run` of commit 0ab63aa the spur row reads -47.6 dBc at ff_hot (low band, VTUNE 1.2 V, 17.869 GHz), where the run of commit 7439d05 read at most -61.6 dBc at every point. In that record (extracted core and tuning network) the tank envelope moves by 0.85% and the frequency by about 3.6 MHz at 335 MHz, and TAIL, VB12, MIRROR, SC and the mirror base follow at the same rate. ff_cold (17.83 GHz) shows the same at 735 MHz. The modulation comes from the simulation and not from the circuit. It sits at |28 f0 - 1/h|, where h is the record's 2 ps step: at 17.857 GHz a carrier period is exactly 28 steps, so near that frequency the class-C current pulses drift slowly across the time grid and the integration error repeats at the beat. Lowering the low band by 0.6% had moved the VTUNE 1.2 V point onto it.
+
+Scratch tune runs of the same tree at ff_hot in the low band (`signoff sim signoff/vco.toml tune` with `tmax` set) show this. At VTUNE 1.2 V the point reads -74.4 dBc at 1 ps, -77.0 dBc at 1.9 ps and -101.2 dBc at 0.5 ps, with no modulation. At VTUNE 1.1 V (17.729 GHz, -65.6 dBc at 2 ps) a 2.013 ps step puts the carrier on the grid's 28th harmonic, and the point reads -48.1 dBc with the modulation at 335 MHz. A 0.995 ps step on the 56th harmonic reads -74.7 dBc at 1.2 V, with 0.11% of envelope modulation against 0.85% at 2 ps. In 14 scratch records at steps near 2 ps the modulation frequency, from 195 to 1385 MHz, matched |28 f0 - 1/h| within 25 MHz, as close as the 1 MHz rounding of f0 allows.
+
+Two circuit changes looked like cures before the step was found, because both moved f0 off 17.857 GHz. A 50 ohm rppd stopper in each follower base lowered f0 by 0.9% and raised the tail current by 10%, and amp_settle at ss_hot (low band, VTUNE 1.2 V) went from 6.32 to 8.88%. A 12 fF capacitor across the secondary, with the primary's capacitor 48 fF smaller, cut the tank's third harmonic from 22 to 7% and the amplitude at ff_hot from 0.74 to 0.64 V at 11% more tail current. Neither was kept. `make crossings` now reads the spur at a 0.5 ps step at ff_cold and ff_hot (row spur_fine), -101.2 dBc at the point above and -76.1 dBc at worst on the tree of commit d30cc29, and the corner run's 2 ps figure stays pending.
