@@ -106,16 +106,17 @@ Figures from the clean-clone .ci/run of commit c435904, as in `doc/datasheet.md`
 <!-- results end -->
 
 In the clean-clone run of commit c435904 (vco_core and tune_net extracted, the other blocks
-schematic), every corner point oscillates with 0.64 to 0.77 V of tank amplitude and 2.0 to 5.7 mA
-of tail current. `ota_tail`'s start-up floor is released at every point (at most 2.8e-16 uA in its
+schematic), every corner point oscillates with 0.64 to 0.77 V of tank amplitude and 2.0 to 5.7 mA of
+tail current. `ota_tail`'s start-up floor is released at every point (at most 2.8e-16 uA in its
 device over the window), so the tail loop integrates, and the mirror's ceiling sits at least 66%
-above the tail current. Both loops hold 64 degrees or more at every corner in the high band at
-VTUNE 2.2 V, where `loops` reads them. The tail loop's margin in the low band at the slow hot
-corner has not been shown. The amplitude still moves 1.0 to 6.3% within the window at eight
-slow-corner points, where the tail current climbs to 5 to 6 mA at 0.15 mA/ns. The spur row reads
--47.6 dBc at ff_hot (low band, VTUNE 1.2 V), a beat of the 2 ps step with the carrier's 28th
-harmonic that the 0.5 ps records of `make crossings` do not show (`doc/failures.md`). The fault that swaps the secondary's dots is caught by function_typical, and
-the fault that opens Q1A's emitter strap is caught by vco_core's LVS.
+above the tail current. Both loops hold 64 degrees or more at every corner in the high band at VTUNE
+2.2 V, where `loops` reads them. The tail loop's margin in the low band at the slow hot corner has
+not been shown. The amplitude still moves 1.0 to 6.3% within the window at eight slow-corner points,
+where the tail current climbs to 5 to 6 mA at 0.15 mA/ns. The spur row reads -47.6 dBc at ff_hot
+(low band, VTUNE 1.2 V), a beat of the 2 ps step with the carrier's 28th harmonic that the 0.5 ps
+records of `make crossings` do not show (`doc/failures.md`). The fault that swaps the secondary's
+dots is caught by function_typical, and the fault that opens Q1A's emitter strap is caught by
+vco_core's LVS.
 
 ## Set-up and use
 
@@ -232,10 +233,10 @@ cores.
 | Whole `.ci/run`, measured | | | 271.3 |
 
 The whole run is over the 240 CPU-min budget on this machine. The same tune point (tt, low band,
-VTUNE 1.2 V) took 173.6 CPU-s with the tree of commit c6ef351 and 170.5 CPU-s with that of commit 0ab63aa, run
-side by side here, so most of the rise from the 228.5 CPU-min of the run of commit 7439d05 comes
-from the machine. tune, loops and pnoise are also over their own budgets of 2, 8
-and 1 CPU-min at their longest runs. `signoff/pending` lists this as cpu_budget.
+VTUNE 1.2 V) took 173.6 CPU-s with the tree of commit c6ef351 and 170.5 CPU-s with that of commit
+0ab63aa, run side by side here, so most of the rise from the 228.5 CPU-min of the run of commit
+7439d05 comes from the machine. tune, loops and pnoise are also over their own budgets of 2, 8 and 1
+CPU-min at their longest runs. `signoff/pending` lists this as cpu_budget.
 
 ## Layout
 
