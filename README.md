@@ -112,11 +112,10 @@ device over the window), so the tail loop integrates, and the mirror's ceiling s
 above the tail current. Both loops hold 64 degrees or more at every corner in the high band at VTUNE
 2.2 V, where `loops` reads them. The tail loop's margin in the low band at the slow hot corner has
 not been shown. The amplitude still moves 1.0 to 6.3% within the window at eight slow-corner points,
-where the tail current climbs to 5 to 6 mA at 0.15 mA/ns. The spur row reads -47.6 dBc at ff_hot
-(low band, VTUNE 1.2 V), a beat of the 2 ps step with the carrier's 28th harmonic that the 0.5 ps
-records of `make crossings` do not show (`doc/failures.md`). The fault that swaps the secondary's
-dots is caught by function_typical, and the fault that opens Q1A's emitter strap is caught by
-vco_core's LVS.
+where the tail current climbs to 5 to 6 mA at 0.15 mA/ns. The spur row misses at ff_hot (low band,
+VTUNE 1.2 V) on a beat of the 2 ps step, which *Simulation notes* explains. The fault that swaps the
+secondary's dots is caught by function_typical, and the fault that opens Q1A's emitter strap is
+caught by vco_core's LVS.
 
 ## Set-up and use
 

@@ -173,11 +173,6 @@ Every figure in the tables below comes from the clean-clone .ci/run of commit c4
 | Net differential negative conductance of the drawn core with the coil model at 20 GHz, 2 mA tail, ideal bias | core_gneg (vco_core alone) | 15.29 | 20.03 | 25.55 | mS | at least 10 mS | extracted |
 | Differential capacitance swing at TP-TN, 20 GHz, VTUNE 0.2 V less VTUNE 2.2 V, low band | cdiff_swing (tune_net alone) | 203.1 | 215.7 | 227.8 | fF | at least 180 fF | extracted |
 
-The spur row's worst figure, at ff_hot in the low band at VTUNE 1.2 V, is a beat of the tune
-testbench's 2 ps step with the carrier's 28th harmonic and not a tone of the circuit. At a 0.5 ps
-step the same point reads -101.2 dBc, and the fast corners read -76.1 dBc at worst over both bands
-and three VTUNE points (make crossings on the tree of commit d30cc29, row spur_fine, extracted).
-
 ## Design margins
 
 The worst figure of each row is the least for a row with a minimum and the greatest for a row with

@@ -131,11 +131,6 @@ measured in this run", and its entry under Open items gives the figures of its o
 
 <!-- generated: electrical -->
 
-The spur row's worst figure, at ff_hot in the low band at VTUNE 1.2 V, is a beat of the tune
-testbench's 2 ps step with the carrier's 28th harmonic and not a tone of the circuit. At a 0.5 ps
-step the same point reads -101.2 dBc, and the fast corners read -76.1 dBc at worst over both bands
-and three VTUNE points (make crossings on the tree of commit d30cc29, row spur_fine, extracted).
-
 ## Design margins
 
 The worst figure of each row is the least for a row with a minimum and the greatest for a row with
